@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan of the stage was reviewed before any circuit existed, by reviewers who saw only the
+requirements and the plan and worked concrete cases by hand. Each fault below is fixed in the
+plan, and the table names the test or run that covers it. A run that belongs to a part which is
+not built yet is named all the same and listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In the hold-phase AC, noise and PSRR decks the top plates see only capacitors and an off
+       switch, and the differential loop is open at DC, so a few millivolts of offset rail the
+       outputs and there is no operating point.
+     - blocks psrr, risks the loop and noise rows
+     - PSRR is a transient with a real sampling phase and a 2.5 us static hold. The loop and
+       noise decks take their DC path from a bench-only 1e9 H inductor from each top plate to
+       vcmin and compare their operating point with a transient's hold levels.
+     - ``psrr`` row (transient, 16 samples, five corners); ``op_delta_mv`` printed by ``loops``
+       and ``noise``
+   * - DR2
+     - The ladder's 31 uA through the 20 ohm reference sources lowers vr to about 0.4988 V at the
+       pins. Judged against 0.5 V a perfect stage reads 0.37 %FS at D = +-3.
+     - blocks every residue row
+     - The ideal residue takes vin and vrefp - vrefn at the stage's pins at the sampling instant.
+     - tcltest ``residue-reference-drop`` (1.24 mV drop reads no error) and
+       ``residue-reference-drop-read``
+   * - DR3
+     - Shorting only the outputs leaves the first stage open loop at the p2 fall. Its outputs
+       swing to a rail and carry about 40 mV into the next sample.
+     - blocks the residue rows
+     - The first-stage outputs are shorted whenever p2 is low, and p1e rises at the p2 fall so
+       the top plates never float against the shorted outputs.
+     - ``stage20`` and ``stage5`` convert +FS right after -FS and the reverse
+   * - DR4
+     - A plain switch passing 0.6 V has no overdrive at ss, 1.08 V, -20 C, so a mid-level DAC
+       switch leaves a 2 to 4 ns pole and about 16 mV of residue error.
+     - blocks the residue rows at ss_cold
+     - Each unit is two 125 fF halves and the zero level puts one half on each reference, so
+       every reference switch sits near a rail. Reset switches are long-channel transmission
+       gates.
+     - ``function`` and ``residue_20`` at ss_cold
+   * - DR5
+     - The noise budget counted only first-stage thermal noise. With flicker, the second stage,
+       the reference switches and the nulling device the total reached 470 to 520 uV.
+     - risks noise
+     - Full noise budget, input pair of 8 um2 or more, larger PMOS loads, Cc of 1.0 pF, reference
+       switches of 600 ohm or less per half at ss_hot.
+     - ``noise`` row at tt, ss_hot and ff_hot
+   * - DR6
+     - The overrange input was judged, and at 0.55 V its ideal residue clips the output.
+     - blocks function at the slow corners
+     - The overrange conversion is printed and not judged. The conversion after it is judged.
+     - ``stage20`` (role 2 conversion, then a judged recovery conversion)
+   * - DR7
+     - Reading the residue at the p2 fall races the reset switch and the reference switches'
+       opening.
+     - risks the residue rows
+     - The early phase p2e ends the next stage's sampling half a slot before p2 falls, and the
+       residue is read there.
+     - ``stage20`` reads at the p2e fall with the next-stage load switched by p2e; the ordering
+       is also checked by the logic bench (not built yet)
+   * - DR8
+     - The CI estimate left out the second lowrate runs, the planted faults and the tolerance
+       runs.
+     - costs CI time
+     - Long sweeps are make targets with recorded results, faults aim at short benches.
+     - CI time printed by ``.ci/run``
+   * - DR9
+     - Start-up at lowrate = 1 ran at full bias, because the mode applied only at a frame
+       boundary and reset freezes the frame.
+     - leaves startup unmeasured at lowrate = 1
+     - While in reset the applied mode follows the synchronised pin, and the start-up bench
+       checks the applied mode before it judges.
+     - ``startup`` row at lowrate = 1 (``tools/startup.tcl`` refuses a run in the wrong mode)
+   * - DR10
+     - A fixed nulling resistor of about 1/gm2 turns into a right-half-plane zero at quarter
+       bias and leaves 54 to 59 degrees.
+     - risks pm_dm at lowrate = 1
+     - The nulling device takes its gate from the second-stage replica leg, so it tracks 1/gm2
+       in both modes.
+     - ``pm_dm`` at lowrate = 1, every corner
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The p1e fall and the strobe rise leave on the same clock edge. If the strobe reaches the
+       comparators before the top-plate switches open, their kickback crosses the 50 ohm source
+       while Cs still tracks, and 0.25 mV at the input is the whole 1 mV limit at the output.
+       RTL in d_cosim launches both edges together, so no accuracy bench would see it.
+     - risks every residue row on silicon
+     - The comparators' clock is strobe AND tpoff, where tpoff is a buffered copy of the driven
+       top-plate switch gate taken inside the MDAC. A decision can then only follow the opening.
+     - ``subadc_tran`` shows the gate with tpoff both before and after the strobe; ``stage20``
+       runs the gated clock at every corner

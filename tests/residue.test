@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tools residue.tcl]
+source [file join $here synthetic_residue.tcl]
+
+proc figures_of {conversions} {
+    set path [makeFile {} residue_case.txt]
+    synthetic::residue $path $conversions
+    return [residue::figures [residue::conversions [waveform::read $path $residue::columns]]]
+}
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) < 1e-9}]
+}
+
+# KNOWN ANSWERS
+test residue-known-1 {an error of +0.5 mV at D = +2 reads 0.05 %FS} -body {
+    set figures [figures_of {{vin 0.3 vr 0.5 halves 6 vout 0.2005 role 0}}]
+    near [dict get $figures err_pct] 0.05
+} -result 1
+
+test residue-known-2 {D comes from the halves on vrefp: three halves is D = -1} -body {
+    set conversion [lindex [residue::conversions [waveform::read [synthetic::residue [makeFile {} r.txt] \
+        {{vin -0.1 vr 0.5 halves 3 vout 0.1 role 0}}] $residue::columns]] 0]
+    list [dict get $conversion level] [near [dict get $conversion ideal] 0.1] [near [dict get $conversion error_pct] 0.0]
+} -result {-1 1 1}
+
+test residue-known-3 {a negative error is reported by its magnitude} -body {
+    set figures [figures_of {{vin -0.45 vr 0.5 halves 1 vout -0.3008 role 0}}]
+    near [dict get $figures err_pct] 0.08
+} -result 1
+
+test residue-reference-drop {a perfect stage on a reference that dropped 1.24 mV reads no error} -body {
+    set vr [expr {0.5 - 0.00124}]
+    set figures [figures_of [list [list vin 0.48 vr $vr halves 7 vout [expr {1.92 - 3 * $vr}] role 0] \
+        [list vin -0.48 vr $vr halves 1 vout [expr {-1.92 + 3 * $vr}] role 0]]]
+    expr {[dict get $figures err_pct] < 1e-9}
+} -result 1
+
+test residue-reference-drop-read {the same stage judged against 0.5 V would read 0.372 %FS} -body {
+    set vr [expr {0.5 - 0.00124}]
+    set figures [figures_of [list [list vin 0.48 vr 0.5 halves 7 vout [expr {1.92 - 3 * $vr}] role 0]]]
+    near [dict get $figures err_pct] 0.372
+} -result 1
+
+# WORST OF SEVERAL, BOTH ORDERS
+test residue-worst-order-1 {worst error first} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.0995 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.3002 role 0}}]
+    near [dict get $figures err_pct] 0.05
+} -result 1
+
+test residue-worst-order-2 {worst error last} -body {
+    set figures [figures_of {{vin 0.2 vr 0.5 halves 5 vout 0.3002 role 0} {vin 0.1 vr 0.5 halves 5 vout -0.0995 role 0}}]
+    near [dict get $figures err_pct] 0.05
+} -result 1
+
+test residue-full-scale {fs_err_pct takes only the full-scale steps, err_pct takes them too} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.0993 role 0}
+        {vin -0.5 vr 0.5 halves 1 vout -0.4998 role 1} {vin 0.5 vr 0.5 halves 7 vout 0.5001 role 1}}]
+    list [near [dict get $figures fs_err_pct] 0.02] [near [dict get $figures err_pct] 0.07]
+} -result {1 1}
+
+test residue-full-scale-order {the same full-scale steps in the other order} -body {
+    set figures [figures_of {{vin 0.5 vr 0.5 halves 7 vout 0.5001 role 1}
+        {vin -0.5 vr 0.5 halves 1 vout -0.4998 role 1} {vin 0.1 vr 0.5 halves 5 vout -0.0993 role 0}}]
+    list [near [dict get $figures fs_err_pct] 0.02] [near [dict get $figures err_pct] 0.07]
+} -result {1 1}
+
+test residue-overrange {an overrange conversion is printed apart and never judged} -body {
+    set figures [figures_of {{vin 0.6 vr 0.5 halves 7 vout 0.89 role 2} {vin 0.1 vr 0.5 halves 5 vout -0.0999 role 0}}]
+    list [near [dict get $figures overrange_err_pct] 1.0] [near [dict get $figures err_pct] 0.01]
+} -result {1 1}
+
+# BAD INPUT
+test residue-missing-file {a missing file stops with its name} -body {
+    residue::main [file join $here cases no_such_waveform.txt]
+} -returnCodes error -match glob -result {*no_such_waveform.txt is missing*}
+
+test residue-empty-file {an empty file stops with its name} -body {
+    residue::main [file join $here cases empty.txt]
+} -returnCodes error -match glob -result {*empty.txt is empty*}
+
+test residue-missing-column {a file without von stops} -body {
+    residue::main [file join $here cases residue_missing_column.txt]
+} -returnCodes error -match glob -result {*residue_missing_column.txt has no column von*}
+
+test residue-garbled-row {a short row stops with its line} -body {
+    residue::main [file join $here cases residue_garbled.txt]
+} -returnCodes error -match glob -result {*residue_garbled.txt, line 4*}
+
+test residue-nan {a nan stops} -body {
+    residue::main [file join $here cases residue_nan.txt]
+} -returnCodes error -match glob -result {*residue_nan.txt, line 3*not a number*}
+
+test residue-no-conversion {a run with no p2e fall gives no figure} -body {
+    set path [makeFile {} none.txt]
+    synthetic::write $path {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)} \
+        {{0 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0} {1e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}
+         {2e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}}
+    residue::main $path
+} -returnCodes error -match glob -result {*no conversion was found*}
+
+test residue-command-exit {the command exits non-zero on a missing file} -body {
+    set code [catch {exec tclsh [file join $here .. tools residue.tcl] [file join $here cases no_such_waveform.txt]} message]
+    list $code [string match "*no_such_waveform.txt*" $message]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,41 @@
+source [file join [file dirname [file normalize [info script]]] synthetic.tcl]
+
+# A conversion every 50 ns: p1e falls at 20.3 ns, the input moves to a wrong value at 22 ns,
+# p2e is high from 25 to 45.3 ns, and the output ramps from the wrong value to the residue by
+# 40 ns and leaves it again at 46 ns. A reduction that reads at the wrong edge reads a wrong value.
+proc synthetic::residue {path conversions} {
+    set names {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role)
+        v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)}
+    set rows {}
+    set start 0.0
+    foreach conversion $conversions {
+        dict with conversion {}
+        set wrong_vin [expr {-$vin + 0.1}]
+        set wrong_out [expr {$vout + 0.25}]
+        foreach {time_ns input output p1e p2e bits} [list \
+            0.0  $vin $wrong_out 1.2 0 0 \
+            20.2 $vin $wrong_out 1.2 0 0 \
+            20.4 $vin $wrong_out 0 0 0 \
+            22.0 $vin $wrong_out 0 0 0 \
+            22.1 $wrong_vin $wrong_out 0 0 0 \
+            24.9 $wrong_vin $wrong_out 0 0 0 \
+            25.0 $wrong_vin $wrong_out 0 1.2 1 \
+            40.0 $wrong_vin $vout 0 1.2 1 \
+            45.2 $wrong_vin $vout 0 1.2 1 \
+            45.4 $wrong_vin $vout 0 0 1 \
+            46.0 $wrong_vin $vout 0 0 1 \
+            46.5 $wrong_vin $wrong_out 0 0 0 \
+            49.9 $wrong_vin $wrong_out 0 0 0] {
+            set row [list [expr {($start + $time_ns) * 1e-9}] \
+                [expr {0.6 + $input / 2}] [expr {0.6 - $input / 2}] \
+                [expr {0.6 + $vr / 2}] [expr {0.6 - $vr / 2}] \
+                [expr {0.6 + $output / 2}] [expr {0.6 - $output / 2}] $p1e $p2e $role]
+            for {set half 0} {$half < 8} {incr half} {
+                lappend row [expr {$bits && $half < $halves ? 1.2 : 0}]
+            }
+            lappend rows $row
+        }
+        set start [expr {$start + 50.0}]
+    }
+    return [write $path $names $rows]
+}

@@ -1,0 +1,115 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+namespace eval residue {
+    variable columns {vinp vinn vrefp vrefn vop von p1e p2e role
+        dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7}
+    variable roles {0 judged 1 full_scale 2 overrange}
+}
+
+# CONVERSIONS
+# Each p1e fall is a sampling instant, where vin and vr are read at the stage's pins, so a drop
+# of the references under the ladder's current is no error of the stage. The residue is read at
+# the next p2e fall, and D at that instant from the p-side halves on vrefp.
+proc residue::conversions {table} {
+    variable roles
+    set logic_level [expr {[waveform::maximum $table p1e] / 2.0}]
+    set samples [waveform::crossings $table p1e $logic_level fall]
+    set reads [waveform::crossings $table p2e $logic_level fall]
+
+    set found {}
+    foreach sample $samples {
+        set read {}
+        foreach time $reads {
+            if {$time > $sample} {
+                set read $time
+                break
+            }
+        }
+        if {$read eq ""} {
+            break
+        }
+        set vin [expr {[waveform::value $table vinp $sample] - [waveform::value $table vinn $sample]}]
+        set vr [expr {[waveform::value $table vrefp $sample] - [waveform::value $table vrefn $sample]}]
+        set halves 0
+        foreach half {0 1 2 3 4 5 6 7} {
+            if {[waveform::value $table dacp$half $read] > $logic_level} {
+                incr halves
+            }
+        }
+        set level [expr {$halves - 4}]
+        set vout [expr {[waveform::value $table vop $read] - [waveform::value $table von $read]}]
+        set ideal [expr {4.0 * $vin - $level * $vr}]
+        set role_value [expr {round([waveform::value $table role $sample])}]
+        if {![dict exists $roles $role_value]} {
+            error "conversion at [format %.4g $sample] s has role $role_value, which is none of [dict keys $roles]"
+        }
+        lappend found [dict create sample $sample read $read vin $vin vr $vr level $level vout $vout \
+            ideal $ideal error_pct [expr {($vout - $ideal) * 100.0}] role [dict get $roles $role_value]]
+    }
+    if {![llength $found]} {
+        error "no conversion was found (no p1e fall followed by a p2e fall)"
+    }
+    return $found
+}
+
+# FIGURES
+# err_pct is the worst magnitude over every judged conversion, fs_err_pct over the full-scale
+# steps alone. An overrange conversion is only printed.
+proc residue::figures {conversions} {
+    set worst -1
+    set worst_full_scale -1
+    set worst_overrange -1
+    foreach conversion $conversions {
+        set size [expr {abs([dict get $conversion error_pct])}]
+        switch [dict get $conversion role] {
+            overrange {
+                set worst_overrange [expr {max($worst_overrange, $size)}]
+            }
+            full_scale {
+                set worst [expr {max($worst, $size)}]
+                set worst_full_scale [expr {max($worst_full_scale, $size)}]
+            }
+            default {
+                set worst [expr {max($worst, $size)}]
+            }
+        }
+    }
+    if {$worst < 0} {
+        error "no conversion is judged"
+    }
+    set figures [dict create err_pct $worst]
+    if {$worst_full_scale >= 0} {
+        dict set figures fs_err_pct $worst_full_scale
+    }
+    if {$worst_overrange >= 0} {
+        dict set figures overrange_err_pct $worst_overrange
+    }
+    return $figures
+}
+
+proc residue::main {path} {
+    variable columns
+    set conversions [conversions [waveform::read $path $columns]]
+    set index 0
+    foreach conversion $conversions {
+        puts [format "conversion %2d %-10s vin %8.2f mV  vr %8.3f mV  D %+d  residue %8.3f mV  ideal %8.3f mV  error %+.4f %%FS" \
+            [incr index] [dict get $conversion role] [expr {[dict get $conversion vin] * 1e3}] \
+            [expr {[dict get $conversion vr] * 1e3}] [dict get $conversion level] \
+            [expr {[dict get $conversion vout] * 1e3}] [expr {[dict get $conversion ideal] * 1e3}] \
+            [dict get $conversion error_pct]]
+    }
+    dict for {name value} [figures $conversions] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh residue.tcl WAVEFORM"
+        exit 2
+    }
+    if {[catch {residue::main [lindex $::argv 0]} message]} {
+        puts stderr "residue: $message"
+        exit 1
+    }
+}
