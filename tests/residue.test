@@ -45,6 +45,11 @@ test residue-reference-drop-read {the same stage judged against 0.5 V would read
     near [dict get $figures err_pct] 0.372
 } -result 1
 
+test residue-read-before-kick {the kick in the middle of the p2e fall is not read} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0}}]
+    expr {[dict get $figures err_pct] < 1e-9}
+} -result 1
+
 # WORST OF SEVERAL, BOTH ORDERS
 test residue-worst-order-1 {worst error first} -body {
     set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.0995 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.3002 role 0}}]

@@ -1,8 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] synthetic.tcl]
 
 # A conversion every 50 ns: p1e falls at 20.3 ns, the input moves to a wrong value at 22 ns,
-# p2e is high from 25 to 45.3 ns, and the output ramps from the wrong value to the residue by
-# 40 ns and leaves it again at 46 ns. A reduction that reads at the wrong edge reads a wrong value.
+# p2e is high from 25 ns and falls from 45.2 to 45.4 ns, and the output ramps from the wrong
+# value to the residue by 40 ns, is kicked by 1 mV in the middle of the p2e fall and leaves it
+# at 46 ns. A reduction that reads at the wrong edge, or late in the p2e fall, reads a wrong
+# value.
 proc synthetic::residue {path conversions} {
     set names {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role)
         v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)}
@@ -22,7 +24,9 @@ proc synthetic::residue {path conversions} {
             25.0 $wrong_vin $wrong_out 0 1.2 1 \
             40.0 $wrong_vin $vout 0 1.2 1 \
             45.2 $wrong_vin $vout 0 1.2 1 \
-            45.4 $wrong_vin $vout 0 0 1 \
+            45.25 $wrong_vin $vout 0 0.9 1 \
+            45.3 $wrong_vin [expr {$vout + 0.001}] 0 0.6 1 \
+            45.4 $wrong_vin [expr {$vout + 0.001}] 0 0 1 \
             46.0 $wrong_vin $vout 0 0 1 \
             46.5 $wrong_vin $wrong_out 0 0 0 \
             49.9 $wrong_vin $wrong_out 0 0 0] {

@@ -8,13 +8,16 @@ namespace eval residue {
 
 # CONVERSIONS
 # Each p1e fall is a sampling instant, where vin and vr are read at the stage's pins, so a drop
-# of the references under the ladder's current is no error of the stage. The residue is read at
-# the next p2e fall, and D at that instant from the p-side halves on vrefp.
+# of the references under the ladder's current is no error of the stage. The residue is read
+# where the next p2e fall begins (90 % of the logic level): the next stage's switch kicks the
+# outputs during that edge, after its own capacitors have let go, and that kick is its error.
+# D is read at the same instant from the p-side halves on vrefp.
 proc residue::conversions {table} {
     variable roles
-    set logic_level [expr {[waveform::maximum $table p1e] / 2.0}]
+    set high [waveform::maximum $table p1e]
+    set logic_level [expr {$high / 2.0}]
     set samples [waveform::crossings $table p1e $logic_level fall]
-    set reads [waveform::crossings $table p2e $logic_level fall]
+    set reads [waveform::crossings $table p2e [expr {0.9 * $high}] fall]
 
     set found {}
     foreach sample $samples {
