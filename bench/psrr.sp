@@ -8,7 +8,8 @@ vdd vdd 0 dc {vdd} sin({vdd} 10m 1meg)
 vramp ramp 0 1
 
 * INPUT AND PHASES
-* One sampling phase of a mid-scale input, then the hold of code 3 (D = 0) for 2.5 us.
+* One sampling phase of a mid-scale input, then the hold of code 3 (D = 0) for 1.5 us. The
+* tone is taken over the last whole microsecond, after the hold has settled.
 vdiff vin_diff 0 0
 vp1 p1 0 pwl(0 {vdd} 21.835n {vdd} 21.915n 0)
 vp1e p1e 0 pwl(0 {vdd} 20.2725n {vdd} 20.3525n 0)
@@ -40,7 +41,7 @@ rdacn0 dacn0 low 1
 set wr_singlescale
 set wr_vecnames
 save v(vop) v(von) v(vdd)
-tran 1n 2.55u
+tran 1n 1.55u
 linearize
 wrdata psrr.txt v(vop) v(von) v(vdd)
 .endc

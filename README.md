@@ -1,0 +1,88 @@
+# porres: first residue stage of a 12-bit pipeline ADC in IHP SG13G2
+
+porres is the first stage of a 12-bit pipeline ADC for the baseband of a radio receiver. It samples
+a 1 Vpp differential input, resolves it with a 2.5-bit sub-ADC and amplifies the difference between
+the input and the sub-ADC's DAC level by 4, at 20 MS/s or, with `lowrate` high, at 5 MS/s on a
+quarter of the bias. It runs from one 1.08 to 1.32 V supply over -20 to 100 C, on sg13_lv devices,
+cap_cmim and the kit's resistors. Every analog block is a hand-written SPICE subcircuit, and the
+phases come from synthesisable SystemVerilog.
+
+```
+           +---------------------- mdac ----------------------+
+ vinp/n -->| bootstrapped NMOS --> Cs 4 x (2 x 125 fF) --+ top  |     +----- amp -----+
+           | PMOS to vrefp, NMOS to vrefn per half ------+ plate|---->| ota           |--> vop/von
+           |              Cf 2 x 125 fF, output to top plate    |<----| cmfb1  cmfb2  |
+           +----------------------------------------------------+     +---------------+
+      |                                                                  ^ ibias, mode
+      +--> subadc: 6 StrongARM comparators on an rppd ladder --> c[5:0]
+           clocked by strobe AND tpoff (top plates open)
+                                                        |
+ clk (320 MHz), rst_n, lowrate --> sequencer (SystemVerilog) --> phases, DAC drive, code, ready, mode
+```
+
+The OTA is a telescopic cascode with an NMOS pair into common-source second stages, with Miller
+compensation through a triode nulling device. Its bias comes from replica legs that copy the input
+pair, the cascodes and the second stage at their own current density, so the tail keeps its Vds
+over process and temperature. A differential-pair loop holds the first-stage common mode and a
+resistor-averaged loop holds the output common mode.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic (no block is drawn yet), from the run named in its
+row. The rows that are not met, and the parts of the specification that are not built yet, are
+listed in `signoff/pending` with their reasons.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
+| `make check` | everything that CI runs: the logic builds, the reduction tests, the sequencer reset test and `signoff run signoff/mdac.toml` at every corner |
+
+`make check` takes about 30 minutes on 8 cores. `.ci/run` installs what it needs and calls it.
+
+## Ports
+
+| Port | Direction | Level | Note |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for analog and logic |
+| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | |
+| `vrefp`, `vrefn`, `vcm` | in | 0.85, 0.35, 0.6 V | |
+| `ibias` | in | 10 uA into the pin | |
+| `clk` | in | 320 MHz at 20 MS/s | 16 slots a conversion, 64 at 5 MS/s |
+| `rst_n` | in | low holds the reset state | asynchronous assert, synchronous release |
+| `lowrate` | in | high for 5 MS/s | applied at a frame boundary, or at once in reset |
+| `vop`, `von` | out | residue, 0.6 V common mode | valid at the fall of `p2e` |
+| `p2e` | out | end of the next stage's sampling | |
+| `code[2:0]` | out | D + 3, 0 to 6 | registered once a conversion |
+| `ready` | out | low for 64 frames after reset or a mode change | |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block: leaves `ota`, `cmfb1`, `cmfb2`, `bootstrap`, `comparator`, `ladder`; parents `amp`, `mdac`, `subadc`, `stage` |
+| `rtl/` | the sequencer |
+| `synth/` | the Yosys script that maps the sequencer to the kit's standard cells |
+| `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` |
+| `tools/` | Tcl reductions of the waveforms, and the gate-netlist converter |
+| `tests/` | tcltest cases of the reductions and the converter, and the sequencer's reset test |
+| `doc/` | design review, design notes, and records of the attempts at missed limits |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, and it is the
+project's sign-off: `signoff run signoff/mdac.toml` runs every bench at its corners and holds each
+figure to the specification's limits, which are locked in `signoff/mdac.limits.toml`. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list.
+
+## Packages
+
+- From Debian: `tcl` and `tcllib` (tcltest for the reduction tests) and `make`, installed by `.ci/run`.
+- On the machine image: ngspice 45 with its d_cosim bridge to Icarus Verilog 13, Yosys, `signoff`
+  and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Every package that the specification names was served.

@@ -1,0 +1,23 @@
+# Stage integration notes
+
+The stage joins `mdac`, `amp` and `subadc` in `spice/stage.spice`. The sequencer's outputs are
+ports of the stage, so the transient benches drive them from the RTL in d_cosim (or, in the power
+bench, from the mapped gate netlist as kit-cell transistors), and the PSRR bench holds them from
+sources.
+
+## Failures met
+
+- **Residue read inside the next stage's edge.** The first reduction read the outputs at the
+  50 % point of the p2e fall. The next-stage load switch in the bench kicks the outputs by 2 to
+  2.5 mV during that edge, in the direction of the residue, which hid a gain error of the same
+  size in the opposite direction (full-scale conversions read 0.04 %FS where the settled output
+  was 0.16 %FS short). The residue is now read where the p2e fall begins (90 % of the logic
+  level), and a tcltest case holds a kick in the middle of the edge.
+- **Shorted ports in the gate netlist.** Yosys merged registers with equal inputs, so `p2` and
+  `dacn[7]` (and the constant-zero `dacp[7]` and `dacn[0]`) came out as one net, which a SPICE
+  subcircuit can't express. `insbuf` now puts a buffer between such ports.
+- **Unknown logic at the operating point.** The RTL outputs are unknown until the first clock
+  edges in reset, and a bridge showed them as mid-rail, so the operating point had every switch
+  half on and the bias in neither mode. Each output bridge now shows an unknown as the level that
+  reset gives within three cycles (p1e high, the mode that the pin asks for, every other output
+  low).

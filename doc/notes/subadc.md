@@ -1,0 +1,67 @@
+# Sub-ADC notes
+
+## Design
+
+The sub-ADC is six StrongARM comparators on one rppd ladder. Each comparator has two equal NMOS pairs on a common clocked tail: the input pair (`vinp`, `vinn`) and a tap pair (`vtp`, `vtn`). The tap pair is crossed onto the drains, so the left drain integrates `vinp + vtn` and the right one `vinn + vtp`. At the trip point `vinp = vtp` and `vinn = vtn`, so the threshold is exact for matched devices even though the pairs are far from linear at 312 mV. A negative threshold uses the taps of its positive twin, swapped.
+
+The ladder has 16 equal rppd segments of 1 um x 3.6 um (about 995 ohm each at tt). The taps sit at +-1/16, +-3/16 and +-5/16 of `vr` around the midpoint. Each tap carries a 0.75 pF cap_cmim to `vss` (see the kickback section below). The ladder draws 31.3 uA from the references at tt.
+
+The comparators are clocked by `strobe AND tpoff`, built as a NAND2 and an inverter in `subadc` (1 um NAND devices, a 2 um / 4 um inverter for the 0.1 pF clock net). The clock rises a gate delay after the later of the two edges, so a comparator never fires before the top plates are open. During reset (clock low) all four internal nodes are pulled to `vdd` and `q` is low. Both latch outputs drive equal inverters, one of which is `q`.
+
+| Device | Size | Reason |
+|---|---|---|
+| input and tap pairs | 8 um / 0.5 um, 4 fingers | 4 um2 for 2 mV Vt sigma, short L for integration speed |
+| latch NMOS | 6 um / 0.25 um, 2 fingers | its offset reaches the input at about 0.7x |
+| latch PMOS | 1.5 um / 0.13 um | offset reaches the input at about 0.1x, so sized for speed |
+| tail | 2 um / 0.13 um | low Ron |
+| reset PMOS | 0.5 um / 0.13 um | resets in well under a slot |
+
+### subadc ports
+
+| Port | Direction | Note |
+|---|---|---|
+| `vdd`, `vss` | supply | |
+| `vinp`, `vinn` | in | stage input, 0.6 V common mode |
+| `vrefp`, `vrefn` | in | 0.85 V and 0.35 V, ladder ends |
+| `strobe` | in | logic level, middle of slot 6 to end of slot 7 |
+| `tpoff` | in | logic level, high once the top plates are open |
+| `c5` to `c0` | out | `cK` high when `vinp - vinn` is above threshold K (+312.5 mV for K = 5 down to -312.5 mV for K = 0), low during reset |
+
+### Comparator input capacitance
+
+From an `.ac` run of one comparator at 0.6 V on every input (plain ngspice, tt, not a bench): 10.8 fF per input while the clock is low and 46 fF while it is high. Six comparators add about 65 fF per side while the stage tracks, and about 280 fF per side after the clock edge.
+
+## Results
+
+Schematic, `signoff sim`. Power is from `vdd` only, averaged over whole frames. The ladder's 15.7 uW comes from the references and is not in it.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| threshold error, worst of 16 mismatch samples (mV) | 17.5 | | | | | thresholds |
+| threshold error, no mismatch (mV) | 3.8 | 3.4 | 3.2 | 8.5 | 3.6 | thresholds, `--samples 0` |
+| wrong codes, 9 conversions at 20 MS/s and 9 at 5 MS/s | 0 | 0 | 0 | 0 | 0 | subadc_tran |
+| worst decision delay, 5 mV overdrive (ns) | 0.42 | 0.68 | 0.71 | 0.28 | 0.32 | subadc_tran |
+| differential kickback at the input pins (mV) | 19.3 | 13.6 | 13.4 | 25.6 | 23.5 | subadc_tran |
+| supply power at 20 MS/s (uW) | 20.1 | 14.8 | 16.7 | 24.7 | 27.9 | subadc_tran |
+| supply power at 5 MS/s (uW) | 5.1 | 3.7 | 4.2 | 6.2 | 7.1 | subadc_tran |
+| ladder current (uA) | 31.3 | 28.8 | 28.4 | 34.6 | 34.3 | subadc_tran |
+
+The 16-sample run at tt gave a worst `err_mv` of 17.5 mV (sample 6) and a least of 7.3 mV, with a spread of 5.0 to 7.2 mV (one sigma) on each of the six trip points. It takes about 57 s of CPU a sample. The clock rose 92 ps (ff_cold), 128 ps (tt) and 192 ps (ss_cold) after the later of `strobe` and `tpoff` in both orders of the two edges.
+
+Regeneration was measured on one comparator with ideal sources at ss_cold (plain ngspice, not a bench): the decision took 0.47, 0.82, 1.02 and 1.22 ns for 10 mV, 1 mV, 100 uV and 10 uV of overdrive. That is about 200 ps a decade, a time constant near 87 ps, so a decision is late for the capture 3.1 ns after the strobe only for an input far below 10 uV from a threshold.
+
+## Kickback and the tap capacitors
+
+When the clock rises the tail falls from about 0.77 V to ground and each pair device draws its channel charge from its gate. A device at 0.756 V takes more than one at 0.444 V, so every gate node is pulled down by an amount that grows with its own level. The input nodes carry 1 pF behind 50 ohm and move little. The bare taps (1 to 4 kohm, a few fF) followed the tail, which shrank `vtp - vtn` by about 40% during integration and pulled every threshold towards zero.
+
+The tap capacitor sets how far the taps move against the inputs. We swept it at tt without mismatch (earlier sizing, 4 um / 1 um pairs and a 1 um / 0.25 um latch): 0.5 pF left the outer thresholds 13 mV inside their ideal, 0.8 pF gave 5.8 mV, and 1 pF and 2 pF pushed them 12 mV and 26 mV outside. We use 0.75 pF.
+
+The balance depends on the impedance that drives the inputs. With 0.35 pF per side in place of 1 pF on the input nodes, the outer thresholds move 14 mV outwards (tt, no mismatch, a copy of the thresholds deck). In the stage, once the top plates open, `Cs` is in series with the top-plate capacitance, so the input nodes carry less than the bench's 1 pF. The stage bench will show the effect, and the 2.5-bit redundancy covers it, but the thresholds row sees only the bench's network.
+
+## Design failures
+
+- **Thresholds pulled to zero.** First cut, no tap capacitors: every trip point ended at the inner edge of the 50 mV bracket (thresholds, tt, `err_mv` 49.9). Cause: the taps followed the tails, as above. Fix: 0.75 pF on each tap, which gave 5.8 mV at tt without mismatch.
+- **Latch offset.** With 1 um / 0.25 um latch NMOS, 4 samples at tt already reached 21.4 mV, and the one-sigma spread per trip point was 5 to 12 mV. A 10 mV shift on one latch NMOS gate moved the trip points by 5 to 8 mV, against 2 to 18 mV for an input device. Fix: latch NMOS 1.5 um2.
+- **Slow decision.** The larger latch at 0.5 um length took 1.73 ns at ss_cold for a conversion 2 mV above the -62.5 mV threshold. Fix: same gate areas at shorter lengths (pairs 8 um / 0.5 um, latch NMOS 6 um / 0.25 um, latch PMOS 0.13 um), which gave 0.98 ns for the same conversion.
+- **Bench, near-threshold inputs.** The conversion 2 mV above -62.5 mV read code 2 at ss_cold and 5 MS/s, because that comparator's own error there is 1.9 mV. The two slow conversions now sit 5 mV above the threshold.
+- **Bench, read check.** A settled low output reads slightly below 0 V at ss_cold, which the first version counted as a failed read. A read now fails only when the measure leaves its -1 V preset.
