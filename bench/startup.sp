@@ -13,19 +13,20 @@ vdiff vin_diff 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mode) v(xdut.vcmin) v(xdut.xamp.xcore.vref1) v(xdut.xamp.xcore.ntail) v(xdut.xamp.xcore.xota.vcn)
-+ v(xdut.xamp.xcore.xota.vcp) v(xdut.xamp.xcore.xota.tail) v(xdut.xamp.xcore.xp) v(xdut.xamp.xcore.xn)
+save v(mode) v(xdut.vcmin) v(xdut.xamp.xcore.vref1) v(xdut.xamp.xcore.xota.ntail) v(xdut.xamp.xcore.xota.vcn)
++ v(xdut.xamp.xcore.xota.vcp) v(xdut.xamp.xcore.xota.vcn2) v(xdut.xamp.xcore.xota.tail) v(xdut.xamp.xcore.xp) v(xdut.xamp.xcore.xn)
 + v(vop) v(von)
-tran 2n 8u
+tran 2n 6.5u
 linearize
 let vcmin = v(xdut.vcmin)
 let vref1 = v(xdut.xamp.xcore.vref1)
-let ntail = v(xdut.xamp.xcore.ntail)
+let ntail = v(xdut.xamp.xcore.xota.ntail)
 let cascode_n = v(xdut.xamp.xcore.xota.vcn)
 let cascode_p = v(xdut.xamp.xcore.xota.vcp)
+let cascode_2 = v(xdut.xamp.xcore.xota.vcn2)
 let tail = v(xdut.xamp.xcore.xota.tail)
 let first_cm = (v(xdut.xamp.xcore.xp) + v(xdut.xamp.xcore.xn)) / 2
 let output_cm = (v(vop) + v(von)) / 2
 let mode = v(mode)
-wrdata startup.txt mode vcmin vref1 ntail cascode_n cascode_p tail first_cm output_cm
+wrdata startup.txt mode vcmin vref1 ntail cascode_n cascode_p cascode_2 tail first_cm output_cm
 .endc

@@ -44,6 +44,11 @@ test startup-unsettled {a node still moving at the end gives no figure} -body {
     startup::main $path 0 {vcmin vref1}
 } -returnCodes error -match glob -result {*vcmin still moves*}
 
+test startup-mode-written-as-real {lowrate given as 1.0 is the mode 1} -body {
+    settling_case [set path [makeFile {} s.txt]] 0.1e-6 0.1e-6 1.2
+    startup::main $path 1.0 {vcmin vref1}
+} -output "slowest node: vcmin\napplied_mode = 1\nready_us = 0.47\n"
+
 # BAD INPUT
 test startup-missing-file {a missing file stops with its name} -body {
     startup::main [file join $here cases no_such_startup.txt] 0 {vcmin}

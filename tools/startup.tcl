@@ -49,9 +49,10 @@ proc startup::check_mode {table lowrate} {
 }
 
 proc startup::main {path lowrate nodes} {
-    if {$lowrate ni {0 1}} {
+    if {![string is double -strict $lowrate] || ($lowrate != 0 && $lowrate != 1)} {
         error "lowrate must be 0 or 1, not '$lowrate'"
     }
+    set lowrate [expr {int($lowrate)}]
     set table [waveform::read $path [list mode {*}$nodes]]
     set applied [check_mode $table $lowrate]
     lassign [settled $table] latest slowest

@@ -59,6 +59,31 @@ listed in `signoff/pending` with their reasons.
 | `code[2:0]` | out | D + 3, 0 to 6 | registered once a conversion |
 | `ready` | out | low for 64 frames after reset or a mode change | |
 
+## Timing
+
+One conversion is 16 slots of the 320 MHz clock at 20 MS/s and 64 slots at 5 MS/s, where both
+phases stretch to 31 slots. The table gives the 20 MS/s frame.
+
+| Signal | High during | Note |
+|---|---|---|
+| `p1` | slots 0 to 6 | bottom plates track the input |
+| `p1e` | from the `p2` fall to the middle of slot 6 | top plates held at `vcmin` |
+| `strobe` | middle of slot 6 to the end of slot 7 | the comparators fire on `strobe` AND `tpoff` |
+| capture | middle of slot 7 | decision registered one slot after the strobe |
+| `p2` | slots 8 to 14 | hold; DAC drive is the registered decision |
+| `p2e` | slot 8 to the middle of slot 14 | the residue is read as its fall begins |
+| reset | whenever `p2` is low | outputs and first-stage outputs shorted pairwise |
+
+These rules hold at every corner:
+
+- `p1` and `p2` never overlap, with at least one slot between them.
+- `p1e` falls before `p1`, and `p2e` before `p2`.
+- No reference switch closes before `p2` rises, and the DAC drive never changes while `p2` is high.
+- The reset switches open only when the reference switches close.
+- The comparators fire only after the top-plate switches have opened. Their clock is the strobe
+  gated by `tpoff`, a buffered copy of the driven gate of those switches, so a decision's kickback
+  can never reach a capacitor that still tracks the input.
+
 ## Files
 
 | Folder | Contents |

@@ -1,0 +1,129 @@
+# Amplifier notes
+
+## Design
+
+The amplifier is a telescopic cascode first stage (NMOS pair, NMOS and PMOS cascodes, PMOS loads) driving cascoded NMOS common-source second stages with PMOS loads. Each side has a 1.0 pF Miller capacitor in series with a triode PMOS nulling device on the first-stage side. `amp` joins three leaves: `ota`, `cmfb1` and `cmfb2`. The file `spice/amp.spice` also holds `amp_core`, which brings the two loop-control nets out in pairs so that the loops testbench can open them. `amp` is `amp_core` with each pair tied.
+
+The second stage sets the first-stage output level. Each side is a short common-source NMOS (20 fingers of 1 um at L = 0.13 um, 10 uA a finger) under an NMOS cascode (20 fingers of 5 um at L = 0.5 um) whose gate `vcn2` holds the common-source drains near 0.17 V at 20 MS/s. The loads are PMOS at 200 uA a side. Half of each load is fixed at L = 1 um for output resistance, the other half is controlled by cm2 at L = 0.5 um, because the controlled half at L = 1 um put 4 pF on cm2 and cost the loop its margin. `vref1` is 0.58 V at tt, 0.65 V at ss_cold and 0.49 V at ff_hot. The NMOS stack under it is 0.16 V for the tail, 0.2 V for the pair and 0.22 V for the first-stage cascode at tt.
+
+The cascode in the second stage is a change to the planned architecture, which has a plain common-source second stage. We added it because that stage gave only 24 to 26 dB. NMOS gm/gds in this kit is 6 to 12 for a short device at the 0.15 to 0.3 V of Vds the stage allows and at most about 25 at L = 1 um, so A0 could not reach the specification's 81.7 dB with the common-source stage whatever the sizing. With the cascode the second stage gives 37 dB at tt and A0 rose from 68.4 to 83.1 dB (`loops`, tt, lowrate 0). The short device runs at a lower density than the old L = 0.3 um one for the same `vref1`, so gm2 is higher and pm_dm rose as well. It still needs the review that an architecture change gets.
+
+Every bias comes from `ibias` through replica legs that copy one finger of the device they stand for, at its own length and finger width:
+
+- The tail leg stacks one pair finger (gate on `vcmin`) over one tail finger, so the tail replica sees the tail's own Vds.
+- The `vcmin` leg is a pair finger whose source sits on an rppd shift (`vshift`, 0.17 V at tt), so the tail keeps that Vds in the hold phase.
+- The NMOS cascode leg sets `vcn` from a cascode finger on a 0.36 V rppd shift. The PMOS cascode leg sets `vcp` from a cascode finger under a 0.22 V shift from vdd.
+- The second-stage cascode leg sets `vcn2` from a cascode finger on a 0.17 V rppd shift.
+- The second-stage leg sets `vref1`. Its common-source finger sits under its own cascode finger on `vcn2`, because the short device at a Vds of 0.17 V carries only about 65 % of its diode current. A second copy of that leg (`vrefz`) carries a nulling-device finger as a PMOS diode over a sink, and its gate node `vzp` drives the nulling devices. Each nulling device has its own well on its first-stage side, as does the replica finger, so its Vsg is the replica's and its resistance follows 1/gm2 with mode and corner.
+- Two PMOS diodes (`vpl1`, `vpl2`) copy one load finger of each stage and bias the fixed part of the loads.
+
+At 5 MS/s the `lowrate` pin cuts the signal reference from 40 uA to 10 uA by grounding the gate of three quarters of its mirror. The level-shift currents (20 uA each) come from a separate line and keep their value.
+
+Each load is split into a fixed part on its replica bias and a controlled part on the loop-control net (first stage 20 and 12 fingers, second stage 10 and 10 fingers). Only the controlled part sits on the loop's diode, so its gate pole stays high, and its range covers the mirror errors between the two parts.
+
+## Ports
+
+| Leaf | Ports |
+|---|---|
+| `amp` | vdd vss vgp vgn vop von vcm vcmin ibias lowrate rst |
+| `ota` | vdd vss vgp vgn vop von xp xn vcmin vref1 nsink cm1 cm2 ibias lowrate rst |
+| `cmfb1` | vdd vss xp xn vref1 nsink cm1 |
+| `cmfb2` | vdd vss vop von vcm nsink cm2 |
+
+`nsink` is the long-channel sink line that biases the tails of both loops. `xp` and `xn` are the first-stage outputs. `xn` is on the `vgp` side and drives `von`.
+
+## Probe points
+
+| Net in `amp` | Meaning |
+|---|---|
+| `xcore.xota.tail` | pair tail |
+| `xcore.xp`, `xcore.xn` | first-stage outputs |
+| `xcore.vref1` | first-stage common-mode reference |
+| `xcore.xota.vcn`, `xcore.xota.vcp` | first-stage cascode gates |
+| `xcore.xota.vcn2` | second-stage cascode gate |
+| `xcore.xota.ntail` | tail gate |
+| `xcore.xota.vzp` | nulling-device gate |
+| `vcmin` (a port) | virtual-ground level |
+| `cm1`, `cm2` | loop-control nets |
+
+## Loop measurement
+
+Every loop is opened at its join with a series voltage probe and a shunt current probe and combined by Middlebrook's formula. The differential current probe injects in antiphase on the two top plates. The first cut injected both in phase, which measured a common-mode quantity and gave the wrong crossover.
+
+The output common mode reaches the pair through Cf and the floating top plates, and the tail turns it into a common-mode current in the first stage. With cm1 opened this local loop is positive and its gain is above one (at tt, lowrate 0, a load-gate injection of -0.08 V moves `xp` by -1.42 V, the outputs by +2.3 V, the top plates by +0.43 V and the tail by +0.33 V). The cm1 return ratio therefore starts near 180 degrees, and the open-loop system has one right-half-plane pole. Such a loop is stable when T encircles -1 once, which the return ratio does when it rotates from 180 degrees towards 270 degrees before it falls through 0 dB. The bench takes every margin as the angle between T and -1 at the first 0 dB crossing, which equals the usual phase margin for a loop that starts near 0 degrees, and prints it only when the loop starts above 0 dB and a crossing was found. Note that such a loop also has a lower gain margin, equal to its low-frequency gain.
+
+## Results
+
+Every figure below comes from `signoff sim` on the schematic (ota, cmfb1, cmfb2) at the named corner. `static_pct` is the error of `amp_step` at the end of each 50 ns hold (about 30 time constants) and `settle_pct` the error 15 ns into it, the worse of the two polarities of a 0.5 V residue. `stage5`, `startup` and `psrr` were not run on this version.
+
+`loops`, lowrate 0:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| A0 | 83.1 dB | 84.8 dB | 78.2 dB | 85.2 dB | 73.6 dB |
+| loop crossover | 114 MHz | 120 MHz | 86 MHz | 142 MHz | 105 MHz |
+| pm_dm | 72.0 | 72.1 | 73.9 | 68.4 | 67.6 |
+| pm_cm1 | 65.4 | 83.5 | 64.3 | 59.0 | 44.7 |
+| pm_cm2 | 59.6 | 65.1 | 53.2 | 57.3 | 39.5 |
+| output common mode | 0.604 V | 0.679 V | 0.659 V | 0.568 V | 0.551 V |
+| op_delta_mv | 1.0 | 0.9 | 2.0 | 1.4 | 1.1 |
+
+`loops`, lowrate 1:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| A0 | 83.5 dB | 88.9 dB | 80.2 dB | 63.9 dB | 57.5 dB |
+| loop crossover | 44 MHz | 47 MHz | 33 MHz | 45 MHz | 34 MHz |
+| pm_dm | 74.3 | 79.4 | 76.5 | 71.7 | 70.7 |
+| pm_cm1 | no crossing | 76.4 | 27.0 | 43.6 | 33.9 |
+| pm_cm2 | no crossing | 65.7 | 23.4 | no crossing | no crossing |
+| output common mode | 0.480 V | 0.607 V | 0.505 V | 0.142 V | 0.240 V |
+| op_delta_mv | 39.5 | 1.2 | 5.7 | 24.4 | 94.7 |
+
+`amp_step`, lowrate 0:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_pct | 0.023 | 0.203 | 0.115 | 0.015 | 0.065 |
+| static_pct | 0.026 | 0.206 | 0.117 | 0.019 | 0.072 |
+| positive / negative step at 15 ns | 0.020 / 0.023 | 0.021 / 0.203 | 0.049 / 0.115 | 0.015 / 0.015 | 0.065 / 0.065 |
+
+Other figures:
+
+| Figure | Value | Bench, corner |
+|---|---|---|
+| out_uv at 100 C | 501 / 474 / 540 uV | noise, tt / ss_hot / ff_hot |
+| vdd current in reset, lowrate 0 | 1.47 mA | amp_step, tt |
+| vdd current in reset, lowrate 1 | 0.55 mA | amp_step deck with `lowrate` high, plain ngspice, tt |
+| settle_pct / static_pct, lowrate 1 | 0.271 / 0.052 | the same run |
+| err_pct / fs_err_pct | 0.044 / 0.0028 %FS | stage20, tt |
+
+In `stage20` at tt the worst conversion is the first one (0.044 %FS). The others are within 0.014 %FS, the full-scale residues within 0.003 %FS, and the conversion after the overrange one (residue 0.9 V) within 0.004 %FS, against 0.24 %FS for the previous version.
+
+The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second pass 68.4 dB and 0.154 %FS.
+
+## Failures met and their fixes
+
+- **Replicas off by 28 %.** A 2 um replica of a tail built from 10 um fingers gave 74 times its current instead of 62. Every replica now copies one finger of its original at the same width, and the big devices are drawn with that finger.
+- **Tail replica Vds.** With the tail at 0.13 V and its diode at 0.4 V, the L = 0.5 um mirror lost 12 % of its current. A pair finger is now stacked on the tail finger, so the replica's Vds equals the tail's.
+- **Sinks at high Vds.** Loop tails and load sinks mirrored from the tail line ran 12 to 35 % high at their larger Vds. They moved to a separate L = 1 um sink line (`nsink`).
+- **Loads without control range.** With three quarters of each load fixed, mirror errors of 10 % left cmfb1 and cmfb2 at the end of their range and the output common mode at 0.69 V. The controlled share was raised, and the output common mode at tt is now 0.61 to 0.62 V.
+- **Degenerated loop pairs.** Split-tail degeneration in cmfb1 and cmfb2 turned the tail mismatch into 25 to 50 mV of offset. It was removed, and each pair now carries more current instead.
+- **cmfb1 pairs starved.** Pairs of 2 um by 2 um could not pass their tail current at the `vref1` level. They are now 20 um by 1 um.
+- **Differential probe in phase.** The two current probes of the differential loop injected in phase, so the loop bench measured a common-mode quantity. The second probe now has 180 degrees.
+- **NMOS nulling device off at ss_cold.** With `vref1` raised, the NMOS nulling gate had to sit above vdd. The nulling devices are now PMOS, biased from a replica finger.
+- **Body effect on the PMOS nulling device.** With the wells on vdd the threshold rose to 0.47 V, the replica diode could not pass its current, `vzp` fell to 0.04 V and the nulling resistance rose to 3.3 kohm (pm_dm 54 degrees at tt). Each nulling device and its replica now sit in their own well on their source side.
+- **Memory of the previous hold.** With A0 at 83 dB the negative step of `amp_step`, which follows a positive hold, still missed by 0.12 %FS at tt while the positive one was within 0.024 %FS. At the end of the reset a top-plate difference of 68 uV remained, and the first stage, only loaded by its 4 um reset switch (about 1.8 kohm against 42 kohm of output resistance), amplified it about five times into the first-stage outputs. The outputs then carried 0.54 mV into the next hold through Cf. The first-stage reset devices are now four times wider, and the negative step reads 0.023 %FS at tt.
+- **Second-stage load too long for cm2.** The controlled half of the second-stage load at L = 1 um put about 4 pF on cm2, and pm_cm2 fell to 36 degrees at tt. The controlled half is back at L = 0.5 um. At L = 0.75 um A0 was 83.9 dB with pm_cm2 at 52 degrees.
+- **Longer input pair.** A pair at L = 0.3 um raised A0 by only 0.1 dB and lowered the OTA unity-gain frequency from 620 to 450 MHz, so the pair stays at L = 0.2 um.
+- **First-stage NMOS cascode.** At L = 0.5 um the first stage gave 44.5 dB. At L = 1 um it gives 46.2 dB, for 5 degrees of pm_dm.
+
+## Open problems
+
+- **A0 at the hot corners.** A0 is 83 to 85 dB at tt and the cold corners, but 78.2 dB at ss_hot and 73.6 dB at ff_hot. At ff_hot `vref1` falls to 0.49 V and the first-stage NMOS stack runs out of Vds, so the first stage, not the second, sets the figure. static_pct is 0.072 %FS at ff_hot. A gain-boosted or regulated first-stage NMOS cascode would lift the first stage by more than 20 dB, but needs its own review and a boost bandwidth above the loop crossover.
+- **Memory at the slow corners.** The negative step still misses at ss_cold (0.203 %FS against 0.021 for the positive one) and at ss_hot (0.115 against 0.049). The reset switches are weaker at 1.08 V, and the output common mode sits at 0.68 V at ss_cold, which leaves the PMOS loads 0.16 V at the top of the swing.
+- **Common-mode loops at lowrate 1.** The local positive path through Cf, the top plates and the tail grew with the second-stage gain. At lowrate 1 the cm1 and cm2 return ratios at tt start below 0 dB at 180 degrees, the output common mode falls to 0.48 V at tt and to 0.14 V at ff_cold, and the transient hold state differs from the operating point by up to 95 mV. At tt the first-stage outputs sit 37 mV above `vref1` with the cm1 control devices almost off, so the second stage carries about twice its replica current. This was already the weakest point of the previous version and is now worse. See `doc/attempts/pm_cm1.md` and `doc/attempts/pm_cm2.md`.
+- **Common-mode loops at lowrate 0, hot corners.** pm_cm1 is 44.7 and pm_cm2 39.5 degrees at ff_hot, and pm_cm2 53.2 degrees at ss_hot.
+- **Output common mode at lowrate 0.** It is 0.55 to 0.68 V, outside the 20 mV window at every corner but tt.
+- **Noise.** The noise bench gives 540 uV at ff_hot against 550, up from 484 uV.
+- **Supply.** 1.47 mA at 20 MS/s and 0.55 mA at 5 MS/s (tt).
