@@ -113,3 +113,24 @@ Second review
        top-plate switch gate taken inside the MDAC. A decision can then only follow the opening.
      - ``subadc_tran`` shows the gate with tpoff both before and after the strobe; ``stage20``
        runs the gated clock at every corner
+
+Changes since the review
+------------------------
+
+The first cut departs from the reviewed plan in the points below. None of them has had an
+independent review yet, so each stands in ``signoff/pending`` under ``review``.
+
+- The second stage is a cascoded common-source stage. With the plan's plain NMOS common-source
+  device the measured A0 was 67 to 68 dB at tt, because the short NMOS that lifts the first-stage
+  output level has an intrinsic gain near 15. The cascode raised A0 to 83 dB at tt (``loops``) and
+  brought ``stage20`` at tt from 0.24 to 0.044 %FS.
+- The nulling devices are PMOS, each in its own well on the first-stage side, with the gate from a
+  PMOS replica under the second-stage leg. An NMOS nulling gate would need vref1 plus a Vgs,
+  which is above vdd at ss_cold. Their resistance still tracks 1/gm2 in both modes (DR10).
+- The first-stage reset switches are four times wider than in the first layout of the block. A
+  weaker short left a top-plate difference amplified into the next hold (0.24 %FS after an
+  overrange conversion), which DR3 did not foresee.
+- Each ladder tap carries 0.75 pF, so the comparators' gate-charge kick on the taps matches the
+  kick on the inputs. Without it every threshold moved about 50 mV towards zero.
+- The PSRR hold is 1.5 us and the tone is taken over its last whole microsecond, which halves
+  the 80 runs of that row.

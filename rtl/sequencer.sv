@@ -1,5 +1,5 @@
 // Phase generator and decision logic of the first residue stage.
-`timescale 1ps / 1ps
+`timescale 1ns / 10ps
 
 module sequencer (
     input  logic       clk,       // 320 MHz, one slot a period

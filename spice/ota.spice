@@ -16,8 +16,14 @@ XM6 xp vcp sp vdd sg13_lv_pmos w=155u l=0.5u ng=31
 * part closes the loop, so the cm1 gate pole stays well above the loop crossover.
 XM7 sn vpl1 vdd vdd sg13_lv_pmos w=129u l=0.5u ng=20 $ 200 uA fixed, 100 um2 a side for flicker
 XM8 sp vpl1 vdd vdd sg13_lv_pmos w=129u l=0.5u ng=20
-XM7c sn cm1 vdd vdd sg13_lv_pmos w=77.4u l=0.5u ng=12 $ 110 uA controlled by cmfb1, one finger more for its low Vsd
+XM7c sn cm1 vdd vdd sg13_lv_pmos w=77.4u l=0.5u ng=12 $ 120 uA at balance, three times the cm1 diode
 XM8c sp cm1 vdd vdd sg13_lv_pmos w=77.4u l=0.5u ng=12
+
+* CM1 CONTROL DIODE
+* The diode for the cmfb1 pair currents is cascoded like the loads, so its load fingers see
+* their Vsd and the controlled current at balance is what the first stage needs.
+XM7d cm1d cm1 vdd vdd sg13_lv_pmos w=25.8u l=0.5u ng=4 $ four load fingers
+XM7dc cm1 vcp cm1d vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ four cascode fingers
 
 * FIRST-STAGE RESET
 * Wide, so the first stage has almost no gain from the top plates while it is reset. A
@@ -121,10 +127,15 @@ XMNz vzp nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
 XCvz vzp vss cap_cmim w=15u l=15u
 
 * LOAD REPLICAS
-XMN7 vpl1 nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
-XM7r vpl1 vpl1 vdd vdd sg13_lv_pmos w=6.45u l=0.5u ng=1 $ first-stage load density
+* Both sinks sit under cascode fingers on vcn, so their Vds is that of the nsink diode. At
+* 0.7 V the sink ran 52 % high at 5 MS/s in weak inversion, and the fixed loads with it.
+XMN7c vpl1 vcn k7 vss sg13_lv_nmos w=5u l=1u ng=1 $ NMOS cascode finger
+XMN7 k7 nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
+XM7r p7 vpl1 vdd vdd sg13_lv_pmos w=6.45u l=0.5u ng=1 $ first-stage load density
+XM7rc vpl1 vcp p7 vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ cascode finger, so the replica sees the loads' Vsd
 XCpl1 vpl1 vdd cap_cmim w=15u l=15u
-XMN11 vpl2 nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMN11c vpl2 vcn k11 vss sg13_lv_nmos w=5u l=1u ng=1
+XMN11 k11 nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
 XM11r vpl2 vpl2 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ second-stage load finger
 XCpl2 vpl2 vdd cap_cmim w=15u l=15u
 

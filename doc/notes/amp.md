@@ -15,11 +15,11 @@ Every bias comes from `ibias` through replica legs that copy one finger of the d
 - The NMOS cascode leg sets `vcn` from a cascode finger on a 0.36 V rppd shift. The PMOS cascode leg sets `vcp` from a cascode finger under a 0.22 V shift from vdd.
 - The second-stage cascode leg sets `vcn2` from a cascode finger on a 0.17 V rppd shift.
 - The second-stage leg sets `vref1`. Its common-source finger sits under its own cascode finger on `vcn2`, because the short device at a Vds of 0.17 V carries only about 65 % of its diode current. A second copy of that leg (`vrefz`) carries a nulling-device finger as a PMOS diode over a sink, and its gate node `vzp` drives the nulling devices. Each nulling device has its own well on its first-stage side, as does the replica finger, so its Vsg is the replica's and its resistance follows 1/gm2 with mode and corner.
-- Two PMOS diodes (`vpl1`, `vpl2`) copy one load finger of each stage and bias the fixed part of the loads.
+- Two PMOS diodes (`vpl1`, `vpl2`) copy one load finger of each stage and bias the fixed part of the loads. Their sinks sit under NMOS cascode fingers on `vcn`, and the `vpl1` finger under a PMOS cascode finger on `vcp`, so each replica finger sees the Vds of the device it stands for.
 
 At 5 MS/s the `lowrate` pin cuts the signal reference from 40 uA to 10 uA by grounding the gate of three quarters of its mirror. The level-shift currents (20 uA each) come from a separate line and keep their value.
 
-Each load is split into a fixed part on its replica bias and a controlled part on the loop-control net (first stage 20 and 12 fingers, second stage 10 and 10 fingers). Only the controlled part sits on the loop's diode, so its gate pole stays high, and its range covers the mirror errors between the two parts.
+Each load is split into a fixed part on its replica bias and a controlled part on the loop-control net (first stage 20 and 12 fingers, second stage 10 and 10 fingers). Only the controlled part sits on the loop's diode, so its gate pole stays high, and its range covers the mirror errors between the two parts. The cm1 diode is placed in `ota` and is cascoded on `vcp` like the loads, so the controlled current at balance is what the first stage needs. In both loops the sense device on the signal side drains into a dummy copy of the control diode, which gives both halves of each pair the same Vds. The sense devices are at L = 0.5 um to keep their gate capacitance small (see the loop measurement below).
 
 ## Ports
 
@@ -52,55 +52,54 @@ Every loop is opened at its join with a series voltage probe and a shunt current
 
 The output common mode reaches the pair through Cf and the floating top plates, and the tail turns it into a common-mode current in the first stage. With cm1 opened this local loop is positive and its gain is above one (at tt, lowrate 0, a load-gate injection of -0.08 V moves `xp` by -1.42 V, the outputs by +2.3 V, the top plates by +0.43 V and the tail by +0.33 V). The cm1 return ratio therefore starts near 180 degrees, and the open-loop system has one right-half-plane pole. Such a loop is stable when T encircles -1 once, which the return ratio does when it rotates from 180 degrees towards 270 degrees before it falls through 0 dB. The bench takes every margin as the angle between T and -1 at the first 0 dB crossing, which equals the usual phase margin for a loop that starts near 0 degrees, and prints it only when the loop starts above 0 dB and a crossing was found. Note that such a loop also has a lower gain margin, equal to its low-frequency gain.
 
+For the same reason the common-mode margins grow with the loop gain above a few MHz. In cmfb2 the feedforward capacitors and the sense gate form a divider above the averaging pole, so the sense devices are short rather than the capacitors large. Larger capacitors load the outputs in differential mode and cost pm_dm (66.7 degrees at tt with 384 fF).
+
 ## Results
 
-Every figure below comes from `signoff sim` on the schematic (ota, cmfb1, cmfb2) at the named corner. `static_pct` is the error of `amp_step` at the end of each 50 ns hold (about 30 time constants) and `settle_pct` the error 15 ns into it, the worse of the two polarities of a 0.5 V residue. `stage5`, `startup` and `psrr` were not run on this version.
+Every figure below comes from `signoff sim` on the schematic (ota, cmfb1, cmfb2) at the named corner. `static_pct` is the error of `amp_step` at the end of each 50 ns hold (about 30 time constants) and `settle_pct` the error 15 ns into it, the worse of the two polarities of a 0.5 V residue. The `vdd` current, the offset of the first-stage outputs from `vref1` and the `vcmin` level come from the operating point of the `loops` deck in plain ngspice. `amp_step` was run at tt only on this version. `noise`, `startup` and `psrr` were not run on it.
 
 `loops`, lowrate 0:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| A0 | 83.1 dB | 84.8 dB | 78.2 dB | 85.2 dB | 73.6 dB |
-| loop crossover | 114 MHz | 120 MHz | 86 MHz | 142 MHz | 105 MHz |
-| pm_dm | 72.0 | 72.1 | 73.9 | 68.4 | 67.6 |
-| pm_cm1 | 65.4 | 83.5 | 64.3 | 59.0 | 44.7 |
-| pm_cm2 | 59.6 | 65.1 | 53.2 | 57.3 | 39.5 |
-| output common mode | 0.604 V | 0.679 V | 0.659 V | 0.568 V | 0.551 V |
-| op_delta_mv | 1.0 | 0.9 | 2.0 | 1.4 | 1.1 |
+| A0 | 83.0 dB | 83.9 dB | 78.0 dB | 85.6 dB | 72.0 dB |
+| loop crossover | 114 MHz | 113 MHz | 85 MHz | 145 MHz | 105 MHz |
+| pm_dm | 72.9 | 74.9 | 74.9 | 69.2 | 67.9 |
+| pm_cm1 | 75.0 | 83.2 | 73.3 | 71.0 | 64.3 |
+| pm_cm2 | 69.2 | 74.4 | 65.4 | 68.2 | 60.5 |
+| output common mode | 0.592 V | 0.606 V | 0.595 V | 0.595 V | 0.605 V |
+| xp minus vref1 | 1.8 mV | -7.6 mV | -0.2 mV | 3.6 mV | 3.6 mV |
+| op_delta_mv | 1.0 | 0.7 | 0.9 | 1.3 | 1.3 |
 
 `loops`, lowrate 1:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| A0 | 83.5 dB | 88.9 dB | 80.2 dB | 63.9 dB | 57.5 dB |
-| loop crossover | 44 MHz | 47 MHz | 33 MHz | 45 MHz | 34 MHz |
-| pm_dm | 74.3 | 79.4 | 76.5 | 71.7 | 70.7 |
-| pm_cm1 | no crossing | 76.4 | 27.0 | 43.6 | 33.9 |
-| pm_cm2 | no crossing | 65.7 | 23.4 | no crossing | no crossing |
-| output common mode | 0.480 V | 0.607 V | 0.505 V | 0.142 V | 0.240 V |
-| op_delta_mv | 39.5 | 1.2 | 5.7 | 24.4 | 94.7 |
+| A0 | 85.3 dB | 88.8 dB | 81.2 dB | 88.2 dB | 77.5 dB |
+| loop crossover | 45 MHz | 49 MHz | 33 MHz | 58 MHz | 44 MHz |
+| pm_dm | 75.3 | 79.7 | 77.1 | 72.2 | 70.8 |
+| pm_cm1 | 76.3 | 89.0 | 70.6 | 74.0 | 65.5 |
+| pm_cm2 | 68.4 | 75.1 | 60.2 | 69.6 | 59.2 |
+| output common mode | 0.597 V | 0.615 V | 0.590 V | 0.601 V | 0.615 V |
+| xp minus vref1 | 3.7 mV | -8.3 mV | 5.6 mV | 3.9 mV | 5.0 mV |
+| op_delta_mv | 1.0 | 0.7 | 2.6 | 1.0 | 1.7 |
 
-`amp_step`, lowrate 0:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| settle_pct | 0.023 | 0.203 | 0.115 | 0.015 | 0.065 |
-| static_pct | 0.026 | 0.206 | 0.117 | 0.019 | 0.072 |
-| positive / negative step at 15 ns | 0.020 / 0.023 | 0.021 / 0.203 | 0.049 / 0.115 | 0.015 / 0.015 | 0.065 / 0.065 |
+`vcmin` is 0.724 V at ss_cold, lowrate 0, and 0.614 V at lowrate 1.
 
 Other figures:
 
 | Figure | Value | Bench, corner |
 |---|---|---|
-| out_uv at 100 C | 501 / 474 / 540 uV | noise, tt / ss_hot / ff_hot |
-| vdd current in reset, lowrate 0 | 1.47 mA | amp_step, tt |
-| vdd current in reset, lowrate 1 | 0.55 mA | amp_step deck with `lowrate` high, plain ngspice, tt |
-| settle_pct / static_pct, lowrate 1 | 0.271 / 0.052 | the same run |
-| err_pct / fs_err_pct | 0.044 / 0.0028 %FS | stage20, tt |
+| settle_pct / static_pct, lowrate 0 | 0.025 / 0.026 %FS | amp_step, tt |
+| positive / negative step at 15 ns, lowrate 0 | 0.022 / 0.025 %FS | amp_step, tt |
+| vdd current, lowrate 0 | 1.47 mA | amp_step (reset) and loops operating point, tt |
+| vdd current, lowrate 1 | 0.47 mA | loops operating point, tt |
+| err_pct / fs_err_pct | 0.012 / 0.0011 %FS | stage20, tt |
+| err_pct / fs_err_pct | 0.013 / 0.011 %FS | stage5, tt |
 
-In `stage20` at tt the worst conversion is the first one (0.044 %FS). The others are within 0.014 %FS, the full-scale residues within 0.003 %FS, and the conversion after the overrange one (residue 0.9 V) within 0.004 %FS, against 0.24 %FS for the previous version.
+`stage20` and `stage5` ran before the cm1 diode moved from `cmfb1` into `ota`. The flattened `amp` is the same circuit, and `loops` gave the same figures within 0.4 degrees after the move.
 
-The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second pass 68.4 dB and 0.154 %FS.
+The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second pass 68.4 dB and 0.154 %FS. The version before the replica fix gave 83.1 dB, settle_pct 0.023 %FS and an err_pct of 0.044 %FS in `stage20` at tt.
 
 ## Failures met and their fixes
 
@@ -117,13 +116,15 @@ The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second 
 - **Second-stage load too long for cm2.** The controlled half of the second-stage load at L = 1 um put about 4 pF on cm2, and pm_cm2 fell to 36 degrees at tt. The controlled half is back at L = 0.5 um. At L = 0.75 um A0 was 83.9 dB with pm_cm2 at 52 degrees.
 - **Longer input pair.** A pair at L = 0.3 um raised A0 by only 0.1 dB and lowered the OTA unity-gain frequency from 620 to 450 MHz, so the pair stays at L = 0.2 um.
 - **First-stage NMOS cascode.** At L = 0.5 um the first stage gave 44.5 dB. At L = 1 um it gives 46.2 dB, for 5 degrees of pm_dm.
+- **Load replica sinks at high Vds.** The sinks under `vpl1` and `vpl2` sat at 0.7 to 0.78 V of Vds against 0.28 V on the `nsink` diode. In weak inversion at 5 MS/s they ran 52 % high (20 % at 20 MS/s), so the fixed first-stage loads carried 72 uA of the 87 uA a side. cm1 then held its control devices almost off with the first-stage outputs 37 mV above `vref1`, the second stage drew twice its replica current, cm2 ran out of range and the output common mode fell to 0.48 V at tt. Both sinks now sit under cascode fingers on `vcn`.
+- **DIBL offset in the loop pairs.** With the replicas right, the first-stage outputs sat 17 to 31 mV below `vref1`, because the sense devices on xp and xn drained into vdd while their partners drained into the control diode. A dummy diode now matches their Vds, in cmfb1 and cmfb2.
+- **Control diode at the wrong Vsd.** The cm1 diode fingers ran at 0.5 V of Vsd against 0.24 V on the loads they control, which left a 17 mV offset at 20 MS/s. The diode and the `vpl1` replica are now cascoded on `vcp`. The diode moved into `ota`, because `vcp` must stay an internal net of that leaf.
 
 ## Open problems
 
-- **A0 at the hot corners.** A0 is 83 to 85 dB at tt and the cold corners, but 78.2 dB at ss_hot and 73.6 dB at ff_hot. At ff_hot `vref1` falls to 0.49 V and the first-stage NMOS stack runs out of Vds, so the first stage, not the second, sets the figure. static_pct is 0.072 %FS at ff_hot. A gain-boosted or regulated first-stage NMOS cascode would lift the first stage by more than 20 dB, but needs its own review and a boost bandwidth above the loop crossover.
-- **Memory at the slow corners.** The negative step still misses at ss_cold (0.203 %FS against 0.021 for the positive one) and at ss_hot (0.115 against 0.049). The reset switches are weaker at 1.08 V, and the output common mode sits at 0.68 V at ss_cold, which leaves the PMOS loads 0.16 V at the top of the swing.
-- **Common-mode loops at lowrate 1.** The local positive path through Cf, the top plates and the tail grew with the second-stage gain. At lowrate 1 the cm1 and cm2 return ratios at tt start below 0 dB at 180 degrees, the output common mode falls to 0.48 V at tt and to 0.14 V at ff_cold, and the transient hold state differs from the operating point by up to 95 mV. At tt the first-stage outputs sit 37 mV above `vref1` with the cm1 control devices almost off, so the second stage carries about twice its replica current. This was already the weakest point of the previous version and is now worse. See `doc/attempts/pm_cm1.md` and `doc/attempts/pm_cm2.md`.
-- **Common-mode loops at lowrate 0, hot corners.** pm_cm1 is 44.7 and pm_cm2 39.5 degrees at ff_hot, and pm_cm2 53.2 degrees at ss_hot.
-- **Output common mode at lowrate 0.** It is 0.55 to 0.68 V, outside the 20 mV window at every corner but tt.
+- **A0 at the hot corners.** A0 is 83 to 86 dB at tt and the cold corners at lowrate 0, but 78.0 dB at ss_hot and 72.0 dB at ff_hot (73.6 dB before the replica fix, when the first-stage outputs sat above `vref1`). At ff_hot `vref1` falls to 0.49 V and the first-stage NMOS stack runs out of Vds, so the first stage, not the second, sets the figure. static_pct was 0.072 %FS at ff_hot before the replica fix and was not rerun. A gain-boosted or regulated first-stage NMOS cascode would lift the first stage by more than 20 dB, but needs its own review and a boost bandwidth above the loop crossover.
+- **Memory at the slow corners.** Before the replica fix the negative step missed at ss_cold (0.203 %FS against 0.021 for the positive one) and at ss_hot (0.115 against 0.049), with the output common mode at 0.68 V at ss_cold. It is now 0.61 V there, but `amp_step` was not rerun at these corners.
+- **Step error at tt.** settle_pct at tt, lowrate 0 is 0.025 %FS against 0.023 before the replica fix, and A0 83.0 dB against 83.1 dB. The output common mode moved from 0.604 to 0.592 V.
+- **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
 - **Noise.** The noise bench gives 540 uV at ff_hot against 550, up from 484 uV.
-- **Supply.** 1.47 mA at 20 MS/s and 0.55 mA at 5 MS/s (tt).
+- **Supply.** 1.47 mA at 20 MS/s and 0.47 mA at 5 MS/s (tt).

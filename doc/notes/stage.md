@@ -21,3 +21,14 @@ sources.
   half on and the bias in neither mode. Each output bridge now shows an unknown as the level that
   reset gives within three cycles (p1e high, the mode that the pin asks for, every other output
   low).
+
+## Open points
+
+- The `thresholds` bench loads each input with 1 pF behind 50 ohm, and the ladder's tap
+  capacitors balance the comparators' kick against that load. In the stage the top plates are
+  open when the comparators fire, so the inputs carry much less than 1 pF. With 0.35 pF per side
+  the outer thresholds moved 14 mV outwards (tt, no mismatch, a copy of the `thresholds` deck),
+  which still leaves the worst sample (17.5 mV) inside 40 mV, but the bench does not yet load the
+  inputs with the real sampling network.
+- The bootstrapped switches see up to 1.52 V between two terminals for tens of picoseconds at the
+  `p1` fall (`mdac_switch`, every corner), above vdd though below the kit's 1.65 V rating.
