@@ -11,7 +11,8 @@ CONFIG := signoff/mdac.toml
 all: stage
 
 stage: rtl
-	signoff sim $(CONFIG) stage20 --corner tt
+	signoff sim $(CONFIG) stage20 --corner tt; status=$$?; \
+	cat build/signoff/mdac.sim.stage20/spec/stage20/tt/post.log; exit $$status
 
 rtl: build/rtl/sequencer.vvp
 

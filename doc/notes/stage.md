@@ -32,3 +32,15 @@ sources.
   inputs with the real sampling network.
 - The bootstrapped switches see up to 1.52 V between two terminals for tens of picoseconds at the
   `p1` fall (`mdac_switch`, every corner), above vdd though below the kit's 1.65 V rating.
+- **Second operating point in reset.** With the stage in reset, the DC solution at the slow and
+  hot corners can put the outputs near 0.03 to 0.15 V, while a 1 us supply ramp reaches the right
+  one (output common mode 0.59 to 0.62 V) at every corner and in both modes (`startup`). A
+  `.nodeset` of the outputs at 0.6 V steers the stage benches to the right solution at ss_hot; at
+  ss_cold it does not, and the first conversions there start from the low state.
+- **Common-mode loops in reset at 5 MS/s.** At ff_hot with `lowrate` high the output common mode
+  swings between 0.03 and 1.3 V through reset and the first holds (`stage5`). The `loops` bench
+  opens the loops with the hold-phase loads only, where both margins are 59 degrees or more, so
+  it does not see this. The loops need a check in the reset configuration (outputs and
+  first-stage outputs shorted, top plates on `vcmin`).
+- **Slow corner accuracy.** At ss_cold the residues settle to static errors of 1 to 8 mV whose
+  sign is opposite to the input's, far more than A0 of 84 dB explains. The cause is not found yet.
