@@ -92,7 +92,7 @@ while rate < 2
   let worst = 0
   let kick = 0
   let order = 0
-  let lead = 1
+  let shortest_lag = 1
   let n = 0
   while n < 9
     let k = n + 1
@@ -124,8 +124,8 @@ while rate < 2
     meas tran tstrobe when v(strobe)=$&half rise=$&k
     meas tran ttpoff when v(tpoff)=$&half rise=$&k
     let lag = tclk - max(tstrobe, ttpoff)
-    if lag < lead
-      let lead = lag
+    if lag < shortest_lag
+      let shortest_lag = lag
     end
     if lag <= 0
       let order = order + 1
@@ -171,11 +171,11 @@ while rate < 2
   let ladder = -iref * 1e6
   let delay_ns = worst * 1e9
   let kick_mv = kick * 1e3
-  let lead_ps = lead * 1e12
+  let lag_ps = shortest_lag * 1e12
   if rate = 0
     echo "misses = $&misses"
     echo "early_clocks = $&order"
-    echo "clk_lag_ps = $&lead_ps"
+    echo "clk_lag_ps = $&lag_ps"
     echo "decide_ns = $&delay_ns"
     echo "kick_mv = $&kick_mv"
     echo "p_uw = $&power"
@@ -183,7 +183,7 @@ while rate < 2
   else
     echo "slow_misses = $&misses"
     echo "slow_early_clocks = $&order"
-    echo "slow_clk_lag_ps = $&lead_ps"
+    echo "slow_clk_lag_ps = $&lag_ps"
     echo "slow_decide_ns = $&delay_ns"
     echo "p5_uw = $&power"
   end
