@@ -28,11 +28,32 @@ resistor-averaged loop holds the output common mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no block is drawn yet) in one run of `signoff run
+signoff/mdac.toml` by `.ci/run` on a clean clone of commit 51d64d4, from the bench named in its
+row. Worst means the worst of the corners (and mismatch samples) that the row runs.
 
-Every figure above comes from the schematic (no block is drawn yet), from the run named in its
-row. The rows that are not met, and the parts of the specification that are not built yet, are
-listed in `signoff/pending` with their reasons.
+| Row | Limit | Result | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.0117 %FS | tt | stage20 | met |
+| Stage transfer, every corner (function) | 0.1 %FS | 3.00 %FS | ff_hot, first conversion after reset (ss_cold 2.51, ss_hot 0.688, ff_cold 0.0129, tt 0.0117) | stage20 | missed |
+| Full-scale residue, 20 MS/s (residue_20) | 0.1 %FS | 1.32 %FS | ss_cold (tt 0.0011, ff_cold 0.0128, ff_hot 0.066, ss_hot 0.387) | stage20 | missed |
+| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 36.8 %FS | ff_hot (tt 0.011, others 0.020 or less) | stage5 | missed |
+| Differential loop margin (pm_dm), both modes | 55 deg | 67.9 deg | ff_hot, 20 MS/s | loops | met |
+| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 64.3 deg | ff_hot, 20 MS/s | loops | met |
+| Output common-mode margin (pm_cm2), both modes | 55 deg | 59.2 deg | ff_hot, 5 MS/s | loops | met |
+| Start-up to within 5 mV, both modes | 5 us | 1.92 us | ss_cold, 5 MS/s | startup | met |
+| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 57.3 dB | ss_hot | psrr | met |
+| Hold-phase output noise at 100 C, an estimate from .noise | 550 uV | 541 uV | ff_hot (tt 502, ss_hot 470) | noise | met |
+| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.5 mV | tt | thresholds | met |
+| Power at 20 MS/s, logic included | 8 mW | 2.27 mW | tt | power | met |
+| Power at 5 MS/s, logic included | 2.5 mW | 0.985 mW | tt | power | met |
+
+The static gain of the amplifier from the same run (`loops`, a0_db) is 83.0 dB at tt and 72.0 dB
+at ff_hot, against the 81.7 dB that the budget asks at the worst corner. The model, its agreement
+with the transistors, the logic bench and the flow are not built yet.
+
+The rows that are not met, and the parts of the specification that are not built yet, are listed
+in `signoff/pending` with their reasons.
 
 ## Use
 
@@ -41,7 +62,8 @@ listed in `signoff/pending` with their reasons.
 | `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
 | `make check` | everything that CI runs: the logic builds, the reduction tests, the sequencer reset test and `signoff run signoff/mdac.toml` at every corner |
 
-`make check` takes about 30 minutes on 8 cores. `.ci/run` installs what it needs and calls it.
+`make check` took 66 minutes on 8 cores, of which the power bench, with the logic as kit-cell
+transistors, takes 50 on one core. `.ci/run` installs what it needs and calls it.
 
 ## Ports
 

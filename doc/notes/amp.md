@@ -128,3 +128,11 @@ The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second 
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
 - **Noise.** The noise bench gives 540 uV at ff_hot against 550, up from 484 uV.
 - **Supply.** 1.47 mA at 20 MS/s and 0.47 mA at 5 MS/s (tt).
+
+## Whole-stage figures of this version
+
+The `.ci/run` on commit 51d64d4 ran this version through every row (README, Results): `loops`
+met pm_dm, pm_cm1 and pm_cm2 at every corner in both modes (worst 59.2 degrees, pm_cm2 at ff_hot,
+5 MS/s), `noise` gave 502, 470 and 541 uV at tt, ss_hot and ff_hot, `startup` at most 1.92 us and
+`psrr` at least 57.3 dB. The rows that miss (function, residue_20, residue_5) are described in
+doc/attempts/function.md and doc/notes/stage.md.
