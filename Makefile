@@ -5,7 +5,7 @@ KIT_CELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all stage rtl gates test check clean
+.PHONY: all stage rtl gates layout test check mismatch crossed clean
 
 # The whole stage converting at typical, with its figures
 all: stage
@@ -29,6 +29,20 @@ build/synth/sequencer.v: rtl/sequencer.sv synth/sequencer.tcl
 build/synth/sequencer.spice: build/synth/sequencer.v tools/gates2spice.tcl
 	tclsh tools/gates2spice.tcl $< $(KIT_CELLS) $@
 
+# CORE LAYOUT
+# Each script draws one cell with the kit's device generators and writes its GDS last, so a
+# script that stops early leaves no GDS behind.
+LAYOUT_CELLS := ota cmfb1 cmfb2
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
 test: build/tests/reset.vvp
 	tclsh tests/all.tcl
 	vvp -n build/tests/reset.vvp
@@ -37,9 +51,31 @@ build/tests/reset.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Everything that CI runs
-check: rtl gates test
-	signoff run $(CONFIG) -j $(JOBS)
+# Everything that CI runs: every configuration in signoff/, each to its verdict, then the status
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: rtl gates layout test
+	status=0; for config in $(CONFIGS); do \
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# RECORDED STUDIES
+# Too long for CI. Each prints its table; the figures are recorded in doc/records/.
+mismatch: rtl
+	signoff run studies/mismatch.toml -j $(JOBS) --out build/studies/mismatch; status=$$?; \
+	cat build/studies/mismatch/spec/table.md; exit $$status
+
+# Each block's shortest bench at the crossings of passives against transistors
+CROSSED := ss_cold_fast_passives,ss_hot_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives,ff_hot_low_supply
+
+crossed: rtl
+	signoff sim studies/crossed.toml loops cm_step startup --corner $(CROSSED) --at lowrate=0,1 \
+		-j $(JOBS) --out build/studies/crossed_modes
+	signoff sim studies/crossed.toml amp_step mdac_switch subadc_tran --corner $(CROSSED) \
+		-j $(JOBS) --out build/studies/crossed
+
+
+.DELETE_ON_ERROR:
 
 clean:
 	rm -rf build

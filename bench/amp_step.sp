@@ -1,92 +1,76 @@
-amp full-scale residue step in the hold-phase feedback network
+amp full-scale residue steps on the stage's own network, 20 MS/s frame
+.include ../spice/mdac.spice
 .include ../spice/amp.spice
+.include amp_fixture.inc
 
-* SUPPLY AND REFERENCES
+.param lowrate = 0
+
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.6
-rcm vcmsrc vcm 20
-XCcm vcm 0 cap_cmim w=182.6u l=182.6u $ 50 pF at the pin
-ibsrc 0 ibias 10u
-rbias ibias 0 10meg
-vlow lowrate 0 0
 
-* PHASES
-* Reset for 100 ns to settle the bias, hold from 100 ns, reset again from 150 ns, second
-* hold from 200 ns. The top-plate switch opens 1 ns before each hold.
-vrst rstsrc 0 pwl(0 {vdd} 99.95n {vdd} 100.05n 0 149.95n 0 150.05n {vdd} 199.95n {vdd} 200.05n 0)
-rrst rstsrc rst 50
-vtop topsrc 0 pwl(0 0 98.95n 0 99.05n {vdd} 149.95n {vdd} 150.05n 0 198.95n 0 199.05n {vdd})
-rtop topsrc topgate 50
-vtopb topbsrc 0 pwl(0 {vdd} 98.95n {vdd} 99.05n 0 149.95n 0 150.05n {vdd} 198.95n {vdd} 199.05n 0)
-rtopb topbsrc topgateb 50
+* STIMULUS
+* Four conversions from 50 ns on, a frame of 50 ns each: -FS, +FS, -FS, +FS, so each full-scale
+* step follows the other polarity. The first two are warm-up (role 3, printed only): at the hot
+* corners the floating bottom plates leak towards 1 V during the reset state, and the first
+* sampling phase kicks the common mode by that much. The phases are the sequencer's 20 MS/s frame with the 28 ns
+* reset between holds, and the decision is the one the sub-ADC would take (D = -3 or +3).
+vdiff vin_diff 0 pwl(0n -0.5 97n -0.5 98n 0.5 147n 0.5 148n -0.5 197n -0.5 198n 0.5)
+vrole role 0 pwl(0n 3 146n 3 147n 1)
+vp1 p1 0 pwl(0n 0 50n 0 50.08n {vdd} 71.875n {vdd} 71.955n 0 100n 0 100.08n {vdd}
++ 121.875n {vdd} 121.955n 0 150n 0 150.08n {vdd} 171.875n {vdd} 171.955n 0 200n 0 200.08n {vdd}
++ 221.875n {vdd} 221.955n 0)
+vp1e p1e 0 pwl(0n {vdd} 70.3125n {vdd} 70.3925n 0 96.875n 0 96.955n {vdd} 120.3125n {vdd}
++ 120.3925n 0 146.875n 0 146.955n {vdd} 170.3125n {vdd} 170.3925n 0 196.875n 0 196.955n {vdd}
++ 220.3125n {vdd} 220.3925n 0 246.875n 0 246.955n {vdd})
+vp2 p2 0 pwl(0n 0 75n 0 75.08n {vdd} 96.875n {vdd} 96.955n 0 125n 0 125.08n {vdd} 146.875n {vdd}
++ 146.955n 0 175n 0 175.08n {vdd} 196.875n {vdd} 196.955n 0 225n 0 225.08n {vdd} 246.875n {vdd}
++ 246.955n 0)
+vp2e p2e 0 pwl(0n 0 75n 0 75.08n {vdd} 95.3125n {vdd} 95.3925n 0 125n 0 125.08n {vdd}
++ 145.3125n {vdd} 145.3925n 0 175n 0 175.08n {vdd} 195.3125n {vdd} 195.3925n 0 225n 0 225.08n {vdd}
++ 245.3125n {vdd} 245.3925n 0)
+bp2e_b p2e_b 0 v={vdd}-v(p2e)
 
-* BOTTOM PLATES
-* A differential step of 125 mV on Cs gives a residue of 0.5 V, positive in the first hold
-* and negative in the second.
-vbp bpsrc 0 pwl(0 0.6 100n 0.6 100.1n 0.5375 150n 0.5375 150.1n 0.6 200n 0.6 200.1n 0.6625)
-vbn bnsrc 0 pwl(0 0.6 100n 0.6 100.1n 0.6625 150n 0.6625 150.1n 0.6 200n 0.6 200.1n 0.5375)
-rbp bpsrc bp 75
-rbn bnsrc bn 75
-
-* HOLD-PHASE NETWORK
-XCsp1 tp bp cap_cmim w=12.91u l=12.91u
-XCsp2 tp bp cap_cmim w=12.91u l=12.91u
-XCsp3 tp bp cap_cmim w=12.91u l=12.91u
-XCsp4 tp bp cap_cmim w=12.91u l=12.91u
-XCsn1 tn bn cap_cmim w=12.91u l=12.91u
-XCsn2 tn bn cap_cmim w=12.91u l=12.91u
-XCsn3 tn bn cap_cmim w=12.91u l=12.91u
-XCsn4 tn bn cap_cmim w=12.91u l=12.91u
-XCfp tp vop cap_cmim w=12.91u l=12.91u
-XCfn tn von cap_cmim w=12.91u l=12.91u
-XWtp tp 0 cparasitic c=50f
-XWtn tn 0 cparasitic c=50f
-
-* TOP-PLATE SWITCHES
-XMtp tp topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMtn tn topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-
-* OUTPUT SHORT
-XMon vop rst von 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XMop vop rstb von vdd sg13_lv_pmos w=8u l=0.13u ng=1
-vrstb rstbsrc 0 pwl(0 0 99.95n 0 100.05n {vdd} 149.95n {vdd} 150.05n 0 199.95n 0 200.05n {vdd})
-rrstb rstbsrc rstb 50
-
-* NEXT STAGE
-XCnp vop 0 cap_cmim w=18.26u l=18.26u $ 0.5 pF
-XCnn von 0 cap_cmim w=18.26u l=18.26u
-XWnp vop 0 cparasitic c=50f
-XWnn von 0 cparasitic c=50f
+* DAC DRIVE
+* Half 0 of the p side is on vrefp and half 7 on vrefn in every hold; halves 1 to 6 follow D.
+vdac_hold dac_hold 0 pwl(0n 0 75n 0 75.08n {vdd} 96.875n {vdd} 96.955n 0 125n 0 125.08n {vdd}
++ 146.875n {vdd} 146.955n 0 175n 0 175.08n {vdd} 196.875n {vdd} 196.955n 0 225n 0 225.08n {vdd}
++ 246.875n {vdd} 246.955n 0)
+vdac_positive dac_positive 0 pwl(0n 0 125n 0 125.08n {vdd} 146.875n {vdd} 146.955n 0 225n 0
++ 225.08n {vdd} 246.875n {vdd} 246.955n 0)
+vdac_negative dac_negative 0 pwl(0n 0 75n 0 75.08n {vdd} 96.875n {vdd} 96.955n 0 175n 0 175.08n {vdd}
++ 196.875n {vdd} 196.955n 0)
+vdac_off dac_off 0 0
+rdacp0 dacp0 dac_hold 1
+rdacp1 dacp1 dac_positive 1
+rdacp2 dacp2 dac_positive 1
+rdacp3 dacp3 dac_positive 1
+rdacp4 dacp4 dac_positive 1
+rdacp5 dacp5 dac_positive 1
+rdacp6 dacp6 dac_positive 1
+rdacp7 dacp7 dac_off 1
+rdacn0 dacn0 dac_off 1
+rdacn1 dacn1 dac_negative 1
+rdacn2 dacn2 dac_negative 1
+rdacn3 dacn3 dac_negative 1
+rdacn4 dacn4 dac_negative 1
+rdacn5 dacn5 dac_negative 1
+rdacn6 dacn6 dac_negative 1
+rdacn7 dacn7 dac_hold 1
 
 Xamp vdd 0 tp tn vop von vcm vcmin ibias lowrate rst amp
 
 .control
-save v(vop) v(von) v(tp) v(tn) v(bp) v(bn) v(vcmin) v(xamp.xcore.xp) v(xamp.xcore.xn) v(xamp.xcore.vref1) v(xamp.xcore.xota.tail) i(vdd)
-tran 20p 250n
-let vod = v(vop) - v(von)
-let vbd = v(bp) - v(bn)
-meas tran vod1 find vod at=115n
-meas tran vbd1 find vbd at=115n
-meas tran vod2 find vod at=215n
-meas tran vbd2 find vbd at=215n
-meas tran vodend1 find vod at=149n
-meas tran vodend2 find vod at=249n
-let error_positive = 100 * abs(vod1 + 4 * vbd1)
-let error_negative = 100 * abs(vod2 + 4 * vbd2)
-let final_positive = 100 * abs(vodend1 + 4 * vbd1)
-let final_negative = 100 * abs(vodend2 + 4 * vbd2)
-meas tran ocm find v(vop) at=149n
-meas tran ocmn find v(von) at=149n
-meas tran tailv find v(xamp.xcore.xota.tail) at=149n
-meas tran xpv find v(xamp.xcore.xp) at=149n
-meas tran xnv find v(xamp.xcore.xn) at=149n
-meas tran vref1v find v(xamp.xcore.vref1) at=149n
-meas tran vcminv find v(vcmin) at=149n
-meas tran tpv find v(tp) at=149n
-meas tran idd avg i(vdd) from=60n to=95n
-print error_positive error_negative final_positive final_negative
-let settle_pct = max(error_positive, error_negative)
-let static_pct = max(final_positive, final_negative)
-print settle_pct static_pct
+set wr_singlescale
+set wr_vecnames
+save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2)
++ v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7) v(tp) v(tn) v(vcmin)
+tran 50p 250n
+let op_top_p = v(tp)[0]
+let op_top_n = v(tn)[0]
+let op_vcmin = v(vcmin)[0]
+let op_out_p = v(vop)[0]
+let op_out_n = v(von)[0]
+print op_top_p op_top_n op_vcmin op_out_p op_out_n
+wrdata amp_step.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0)
++ v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)
 .endc
 .end

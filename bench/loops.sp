@@ -1,54 +1,44 @@
-amp loop gains in the hold phase, differential and both common-mode loops
+amp loop gains on the stage's own network, in the hold and in the reset configuration
+.include ../spice/mdac.spice
 .include ../spice/amp.spice
+.include amp_fixture.inc
 
 * Every loop is opened with Middlebrook's double injection: a series voltage probe and a
 * shunt current probe at the break, one AC run each, combined as
 * T = (Tv*Ti - 1) / (Tv + Ti + 2). This holds when both sides of the break load each other.
 
-.param lowlevel = {lowrate}
+.param hold = 1
 
-* SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.6
-rcm vcmsrc vcm 20
-XCcm vcm 0 cap_cmim w=182.6u l=182.6u $ 50 pF at the pin
-ibsrc 0 ibias 10u
-rbias ibias 0 10meg
-vlow lowrate 0 {lowlevel*vdd}
+vdiff vin_diff 0 0
 
 * PHASES
-* The analyses see the hold state at time zero. The transient then resets the amplifier
-* and holds again, to check the operating point that the inductors gave.
-vrst rstsrc 0 pwl(0 0 5n 0 5.1n {vdd} 50n {vdd} 50.1n 0)
-rrst rstsrc rst 50
-vrstb rstbsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 50n 0 50.1n {vdd})
-rrstb rstbsrc rstb 50
-vtop topsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 49n 0 49.1n {vdd})
-rtop topsrc topgate 50
-
-* BOTTOM PLATES
-vbp bpsrc 0 0.6
-vbn bnsrc 0 0.6
-rbp bpsrc bp 75
-rbn bnsrc bn 75
-
-* HOLD-PHASE NETWORK
-XCsp1 tp bp cap_cmim w=12.91u l=12.91u
-XCsp2 tp bp cap_cmim w=12.91u l=12.91u
-XCsp3 tp bp cap_cmim w=12.91u l=12.91u
-XCsp4 tp bp cap_cmim w=12.91u l=12.91u
-XCsn1 tn bn cap_cmim w=12.91u l=12.91u
-XCsn2 tn bn cap_cmim w=12.91u l=12.91u
-XCsn3 tn bn cap_cmim w=12.91u l=12.91u
-XCsn4 tn bn cap_cmim w=12.91u l=12.91u
-XCfp tp vop cap_cmim w=12.91u l=12.91u
-XCfn tn von cap_cmim w=12.91u l=12.91u
-XWtp tp 0 cparasitic c=50f
-XWtn tn 0 cparasitic c=50f
-XMtp tp topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMtn tn topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMon vop rst von 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XMop vop rstb von vdd sg13_lv_pmos w=8u l=0.13u ng=1
+* At time zero the phases give the hold (hold = 1) or the reset (hold = 0) for the analyses,
+* with the code D = 0 in the hold. The transient of the hold configuration then resets for the
+* frame's 28 ns and holds again, to check the operating point that the inductors gave.
+vp1 p1 0 pwl(0 {(1-hold)*vdd} 8n {(1-hold)*vdd} 8.08n {vdd} 32n {vdd} 32.08n 0)
+vp1e p1e 0 pwl(0 {(1-hold)*vdd} 5n {(1-hold)*vdd} 5.08n {vdd} 30.4n {vdd} 30.48n 0)
+vp2 p2 0 pwl(0 {hold*vdd} 5n {hold*vdd} 5.08n 0 33.1n 0 33.18n {vdd})
+vp2e p2e 0 pwl(0 {hold*vdd} 4n {hold*vdd} 4.08n 0 33.1n 0 33.18n {vdd})
+vp2e_b p2e_b 0 pwl(0 {(1-hold)*vdd} 4n {(1-hold)*vdd} 4.08n {vdd} 33.1n {vdd} 33.18n 0)
+vdac_on dac_on 0 pwl(0 {hold*vdd} 5n {hold*vdd} 5.08n 0 33.1n 0 33.18n {vdd})
+vdac_off dac_off 0 0
+rdacp0 dacp0 dac_on 1
+rdacp1 dacp1 dac_on 1
+rdacp2 dacp2 dac_on 1
+rdacp3 dacp3 dac_on 1
+rdacp4 dacp4 dac_off 1
+rdacp5 dacp5 dac_off 1
+rdacp6 dacp6 dac_off 1
+rdacp7 dacp7 dac_off 1
+rdacn0 dacn0 dac_off 1
+rdacn1 dacn1 dac_off 1
+rdacn2 dacn2 dac_off 1
+rdacn3 dacn3 dac_off 1
+rdacn4 dacn4 dac_on 1
+rdacn5 dacn5 dac_on 1
+rdacn6 dacn6 dac_on 1
+rdacn7 dacn7 dac_on 1
 
 * DC PATH
 * Testbench only. The top plates float in the hold phase, so these inductors give them their
@@ -56,14 +46,10 @@ XMop vop rstb von vdd sg13_lv_pmos w=8u l=0.13u ng=1
 ldcp tp vcmin 1e9
 ldcn tn vcmin 1e9
 
-* NEXT STAGE
-XCnp vop 0 cap_cmim w=18.26u l=18.26u $ 0.5 pF
-XCnn von 0 cap_cmim w=18.26u l=18.26u
-XWnp vop 0 cparasitic c=50f
-XWnn von 0 cparasitic c=50f
-
 * PROBES
-vdmp gp tp dc 0 ac 1
+* vofs moves one input for the large-signal gain; it is 0 in every other analysis.
+vdmp gp tp_ofs dc 0 ac 1
+vofs tp_ofs tp dc 0
 vdmn gn tn dc 0 ac 1 180
 idmp 0 tp dc 0 ac 0
 idmn 0 tn dc 0 ac 0 180
@@ -75,15 +61,19 @@ icm2 0 cm2a dc 0 ac 0
 Xamp vdd 0 gp gn vop von vcm vcmin ibias lowrate rst cm1a cm1b cm2a cm2b amp_core
 
 .control
-save v(gp) v(gn) v(tp) v(tn) v(vop) v(von) v(cm1a) v(cm1b) v(cm2a) v(cm2b) i(vdmp) i(vcm1) i(vcm2) v(xamp.xp) v(xamp.xn) v(xamp.xota.tail) v(vcmin)
+save v(gp) v(gn) v(tp) v(tn) v(vop) v(von) v(cm1a) v(cm1b) v(cm2a) v(cm2b) i(vdmp) i(vcm1) i(vcm2)
++ v(xamp.xp) v(xamp.xn) v(xamp.xota.tail) v(vcmin) v(xamp.vref1)
 op
 let optp = v(tp)
 let optail = v(xamp.xota.tail)
 let opvop = v(vop)
 let opvon = v(von)
 let opxp = v(xamp.xp)
+let op_first_offset_mv = 1000 * (v(xamp.xp) - v(xamp.vref1))
+let op_output_cm_v = (v(vop) + v(von)) / 2
+print op_first_offset_mv op_output_cm_v
 
-* differential loop
+* HOLD LOOPS
 ac dec 40 1k 10g
 alter @vdmp[acmag] = 0
 alter @vdmn[acmag] = 0
@@ -92,91 +82,93 @@ alter @idmn[acmag] = 1
 ac dec 40 1k 10g
 alter @idmp[acmag] = 0
 alter @idmn[acmag] = 0
-
-* first-stage common-mode loop
 alter @vcm1[acmag] = 1
 ac dec 40 1k 10g
 alter @vcm1[acmag] = 0
 alter @icm1[acmag] = 1
 ac dec 40 1k 10g
 alter @icm1[acmag] = 0
-
-* output common-mode loop
 alter @vcm2[acmag] = 1
 ac dec 40 1k 10g
 alter @vcm2[acmag] = 0
 alter @icm2[acmag] = 1
 ac dec 40 1k 10g
+alter @icm2[acmag] = 0
 
-let tv_dm = -ac1.v(tp) / ac1.v(gp)
-let ti_dm = (1 + ac2.i(vdmp)) / (-ac2.i(vdmp))
-let t_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
-let tv_c1 = -ac3.v(cm1a) / ac3.v(cm1b)
-let ti_c1 = (1 + ac4.i(vcm1)) / (-ac4.i(vcm1))
-let t_c1 = (tv_c1 * ti_c1 - 1) / (tv_c1 + ti_c1 + 2)
-let tv_c2 = -ac5.v(cm2a) / ac5.v(cm2b)
-let ti_c2 = (1 + ac6.i(vcm2)) / (-ac6.i(vcm2))
-let t_c2 = (tv_c2 * ti_c2 - 1) / (tv_c2 + ti_c2 + 2)
+let tv = -ac1.v(tp) / ac1.v(gp)
+let ti = (1 + ac2.i(vdmp)) / (-ac2.i(vdmp))
+let t_dm = (tv * ti - 1) / (tv + ti + 2)
+let tv = -ac3.v(cm1a) / ac3.v(cm1b)
+let ti = (1 + ac4.i(vcm1)) / (-ac4.i(vcm1))
+let t_cm1 = (tv * ti - 1) / (tv + ti + 2)
+let tv = -ac5.v(cm2a) / ac5.v(cm2b)
+let ti = (1 + ac6.i(vcm2)) / (-ac6.i(vcm2))
+let t_cm2 = (tv * ti - 1) / (tv + ti + 2)
 let gain_dm = (ac1.v(vop) - ac1.v(von)) / (ac1.v(gp) - ac1.v(gn))
-
-let mag_dm = db(t_dm)
-let mag_c1 = db(t_c1)
-let mag_c2 = db(t_c2)
-let ph_dm = 180 * cph(t_dm) / pi
-let ph_c1 = 180 * cph(t_c1) / pi
-let ph_c2 = 180 * cph(t_c2) / pi
 let a0 = db(gain_dm)
-meas ac a0_db find a0 at = 1k
-meas ac loop_dm_db find mag_dm at = 1k
-meas ac loop_cm1_db find mag_c1 at = 1k
-meas ac loop_cm2_db find mag_c2 at = 1k
-meas ac lf_phase_dm find ph_dm at = 1k
-meas ac lf_phase_cm1 find ph_c1 at = 1k
-meas ac lf_phase_cm2 find ph_c2 at = 1k
+meas ac a0_small_db find a0 at = 1k
 meas ac ugf_ota when a0 = 0 fall = 1
 
-* CROSSOVERS
-* A failed measure would keep an old value, so every crossing starts from zero and a margin
-* is printed only for a loop that starts above 0 dB and was seen to cross it.
-let fc_dm = 0
-let fc_cm1 = 0
-let fc_cm2 = 0
-meas ac fc_dm when mag_dm = 0 fall = 1
-meas ac fc_cm1 when mag_c1 = 0 fall = 1
-meas ac fc_cm2 when mag_c2 = 0 fall = 1
-
+* MARGINS
 * The output common mode reaches the pair through Cf and the floating top plates, and the
-* tail turns it into a first-stage common-mode current. Around cm1 that local path is
-* positive and stronger than one, so the cm1 return ratio starts near 180 degrees and the
-* open-loop system has one right-half-plane pole; the loop is stable when T encircles -1
-* once. The margin is therefore taken as the angle between T and -1 at the crossing, which
-* is the usual phase margin for a loop that starts near 0 degrees.
-if fc_dm > 0 and loop_dm_db > 0
-  meas ac phase_dm find ph_dm at = fc_dm
-  let wrap_dm = phase_dm - 360 * floor((phase_dm + 180) / 360)
-  let pm_dm = 180 - abs(wrap_dm)
-  print pm_dm
-else
-  echo "dm_crossover_found = 0"
+* tail turns it into a first-stage common-mode current. That local path is positive and, with a
+* common-mode loop opened, stronger than one, so such a return ratio starts near 180 degrees and
+* the opened system has one right-half-plane pole. The loop is then stable only if T encircles
+* -1 once counter-clockwise: its phase must rise from 180 degrees towards 270 before the 0 dB
+* crossing, and the margin is that rise. A loop that starts near 0 degrees keeps the usual
+* margin, 180 degrees plus its phase. Both are taken from the nominal start (the multiple of 180
+* degrees nearest the 1 kHz phase), because the bench's own DC path still turns the phase by a
+* few degrees at 1 kHz. A loop that turns the wrong way reads a negative margin, and a loop
+* below 0 dB at low frequency, more than 30 degrees off its nominal start, or with no crossing,
+* reads none.
+foreach loop dm cm1 cm2
+  let mag = db(t_$loop)
+  let phase = 180 * cph(t_$loop) / pi
+  meas ac lf_db find mag at = 1k
+  meas ac lf_phase find phase at = 1k
+  let start = lf_phase - 360 * floor((lf_phase + 180) / 360)
+  let nominal = 180 * floor(lf_phase / 180 + 0.5)
+  echo "loop_{$loop}_db = $&lf_db"
+  echo "lf_phase_{$loop} = $&start"
+  let crossing = 0
+  meas ac crossing when mag = 0 fall = 1
+  if crossing > 0 and lf_db > 0 and abs(lf_phase - nominal) < 30
+    meas ac phase_at_crossing find phase at = crossing
+    let turn = phase_at_crossing - nominal
+    if abs(start) < 90
+      let margin = 180 + turn
+    else
+      let margin = turn
+    end
+    let crossing_mhz = crossing / 1e6
+    echo "fc_{$loop}_mhz = $&crossing_mhz"
+    echo "pm_{$loop} = $&margin"
+  else
+    echo "{$loop}_crossover_found = 0"
+  end
 end
-if fc_cm1 > 0 and loop_cm1_db > 0
-  meas ac phase_cm1 find ph_c1 at = fc_cm1
-  let wrap_cm1 = phase_cm1 - 360 * floor((phase_cm1 + 180) / 360)
-  let pm_cm1 = 180 - abs(wrap_cm1)
-  print pm_cm1
+let loop_dm = db(t_dm)
+meas ac loop_gain_dm_db find loop_dm at = 1k
+
+* LARGE-SIGNAL GAIN
+* The inputs sit on the inductors at DC, so the amplifier is open loop there. A0 is the output
+* swing of 1 V differential (0.25 V a side) over the input step that produces it. The p input
+* faces vop through Cf, so the output falls as vofs rises.
+dc vofs -2m 2m 2u
+let vout_dm = v(vop) - v(von)
+let vin_low = 1
+let vin_high = 1
+meas dc vin_low when vout_dm = -0.5 cross = 1
+meas dc vin_high when vout_dm = 0.5 cross = 1
+if vin_low < 1 and vin_high < 1 and vin_low > vin_high
+  let a0_db = db(1 / (vin_low - vin_high))
+  print a0_db
 else
-  echo "cm1_crossover_found = 0"
-end
-if fc_cm2 > 0 and loop_cm2_db > 0
-  meas ac phase_cm2 find ph_c2 at = fc_cm2
-  let wrap_cm2 = phase_cm2 - 360 * floor((phase_cm2 + 180) / 360)
-  let pm_cm2 = 180 - abs(wrap_cm2)
-  print pm_cm2
-else
-  echo "cm2_crossover_found = 0"
+  echo "large_signal_gain_found = 0"
 end
 
-* hold levels after a reset, against the inductor operating point
+* HOLD LEVELS
+* After a reset and a fresh hold, against the inductor operating point.
 tran 50p 150n
 meas tran hold_tp find v(tp) at = 149n
 meas tran hold_tail find v(xamp.xota.tail) at = 149n
@@ -192,5 +184,52 @@ let deltas[4] = 1000 * abs(hold_xp - op1.opxp)
 let op_delta_mv = vecmax(deltas)
 print op_delta_mv
 
+* RESET LOOPS
+* Outputs, first-stage outputs and Cc nodes shorted pairwise, top plates on vcmin: only the
+* two common-mode loops are closed.
+alterparam hold = 0
+reset
+op
+alter @vcm1[acmag] = 1
+ac dec 40 1k 10g
+alter @vcm1[acmag] = 0
+alter @icm1[acmag] = 1
+ac dec 40 1k 10g
+alter @icm1[acmag] = 0
+alter @vcm2[acmag] = 1
+ac dec 40 1k 10g
+alter @vcm2[acmag] = 0
+alter @icm2[acmag] = 1
+ac dec 40 1k 10g
+let tv = -ac7.v(cm1a) / ac7.v(cm1b)
+let ti = (1 + ac8.i(vcm1)) / (-ac8.i(vcm1))
+let t_cm1 = (tv * ti - 1) / (tv + ti + 2)
+let tv = -ac9.v(cm2a) / ac9.v(cm2b)
+let ti = (1 + ac10.i(vcm2)) / (-ac10.i(vcm2))
+let t_cm2 = (tv * ti - 1) / (tv + ti + 2)
+foreach loop cm1 cm2
+  let mag = db(t_$loop)
+  let phase = 180 * cph(t_$loop) / pi
+  meas ac lf_db find mag at = 1k
+  meas ac lf_phase find phase at = 1k
+  let start = lf_phase - 360 * floor((lf_phase + 180) / 360)
+  let nominal = 180 * floor(lf_phase / 180 + 0.5)
+  echo "loop_{$loop}_reset_db = $&lf_db"
+  echo "lf_phase_{$loop}_reset = $&start"
+  let crossing = 0
+  meas ac crossing when mag = 0 fall = 1
+  if crossing > 0 and lf_db > 0 and abs(lf_phase - nominal) < 30
+    meas ac phase_at_crossing find phase at = crossing
+    let turn = phase_at_crossing - nominal
+    if abs(start) < 90
+      let margin = 180 + turn
+    else
+      let margin = turn
+    end
+    echo "pm_{$loop}_reset = $&margin"
+  else
+    echo "{$loop}_reset_crossover_found = 0"
+  end
+end
 .endc
 .end

@@ -1,43 +1,39 @@
-amp hold-phase output noise
+amp hold-phase output noise on the stage's own network
+.include ../spice/mdac.spice
 .include ../spice/amp.spice
+.include amp_fixture.inc
 
-* SUPPLY AND REFERENCES
+* 20 MS/s unless the run sets lowrate
+.param lowrate = 0
+
 vdd vdd 0 {vdd}
-vcmsrc vcmsrc 0 0.6
-rcm vcmsrc vcm 20
-XCcm vcm 0 cap_cmim w=182.6u l=182.6u $ 50 pF at the pin
-ibsrc 0 ibias 10u
-rbias ibias 0 10meg
-vlow lowrate 0 0
+vdiff vin_diff 0 0 ac 1
 
 * HOLD STATE
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-vtop topgate 0 {vdd}
-
-* BOTTOM PLATES
-vbp bpsrc 0 0.6 ac 1
-vbn bnsrc 0 0.6
-rbp bpsrc bp 75
-rbn bnsrc bn 75
-
-* HOLD-PHASE NETWORK
-XCsp1 tp bp cap_cmim w=12.91u l=12.91u
-XCsp2 tp bp cap_cmim w=12.91u l=12.91u
-XCsp3 tp bp cap_cmim w=12.91u l=12.91u
-XCsp4 tp bp cap_cmim w=12.91u l=12.91u
-XCsn1 tn bn cap_cmim w=12.91u l=12.91u
-XCsn2 tn bn cap_cmim w=12.91u l=12.91u
-XCsn3 tn bn cap_cmim w=12.91u l=12.91u
-XCsn4 tn bn cap_cmim w=12.91u l=12.91u
-XCfp tp vop cap_cmim w=12.91u l=12.91u
-XCfn tn von cap_cmim w=12.91u l=12.91u
-XWtp tp 0 cparasitic c=50f
-XWtn tn 0 cparasitic c=50f
-XMtp tp topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMtn tn topgate vcmin vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMon vop rst von 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XMop vop rstb von vdd sg13_lv_pmos w=8u l=0.13u ng=1
+* Code D = 0: halves 0 to 3 of the p side on vrefp, the rest on vrefn, and the mirror image.
+vp1 p1 0 0
+vp1e p1e 0 0
+vp2 p2 0 {vdd}
+vp2e p2e 0 {vdd}
+vp2e_b p2e_b 0 0
+vdac_on dac_on 0 {vdd}
+vdac_off dac_off 0 0
+rdacp0 dacp0 dac_on 1
+rdacp1 dacp1 dac_on 1
+rdacp2 dacp2 dac_on 1
+rdacp3 dacp3 dac_on 1
+rdacp4 dacp4 dac_off 1
+rdacp5 dacp5 dac_off 1
+rdacp6 dacp6 dac_off 1
+rdacp7 dacp7 dac_off 1
+rdacn0 dacn0 dac_off 1
+rdacn1 dacn1 dac_off 1
+rdacn2 dacn2 dac_off 1
+rdacn3 dacn3 dac_off 1
+rdacn4 dacn4 dac_on 1
+rdacn5 dacn5 dac_on 1
+rdacn6 dacn6 dac_on 1
+rdacn7 dacn7 dac_on 1
 
 * DC PATH
 * Testbench only. The top plates float in the hold phase, so these inductors give them their
@@ -45,18 +41,15 @@ XMop vop rstb von vdd sg13_lv_pmos w=8u l=0.13u ng=1
 ldcp tp vcmin 1e9
 ldcn tn vcmin 1e9
 
-* NEXT STAGE
-XCnp vop 0 cap_cmim w=18.26u l=18.26u $ 0.5 pF
-XCnn von 0 cap_cmim w=18.26u l=18.26u
-XWnp vop 0 cparasitic c=50f
-XWnn von 0 cparasitic c=50f
-
 Xamp vdd 0 tp tn vop von vcm vcmin ibias lowrate rst amp
 
 .control
 op
-print v(tp) v(vop) v(von) v(xamp.xcore.xota.tail)
-noise v(vop, von) vbp dec 20 1k 1g 1
+let op_output_cm_v = (v(vop) + v(von)) / 2
+let op_output_dm_mv = 1000 * (v(vop) - v(von))
+let op_tail_v = v(xamp.xcore.xota.tail)
+print op_output_cm_v op_output_dm_mv op_tail_v
+noise v(vop, von) vdiff dec 20 1k 1g 1
 setplot noise2
 let out_uv = 1e6 * onoise_total
 print out_uv

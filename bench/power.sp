@@ -1,38 +1,70 @@
-power: supply, reference and bias power in both modes, logic as kit-cell transistors
+power: supply, reference, bias and pin power in both modes, the logic as kit-cell transistors in a run of its own
 .include ../spice/stage.spice
-.include stage_fixture.inc
-.include sequencer_gates.inc
+.param lowrate=1 release=6n part=0
 vdd vdd 0 {vdd}
-vramp ramp 0 1
-.param lowrate=0 release=18.5n
 
-* STIMULUS
-* A mid-scale input that moves by a code each conversion, so the DAC switches every time. Reset
-* ends early and the first two conversions are measured, because the logic as transistors makes
-* this the slowest bench.
-vdiff vin_diff 0 pwl(0n 0.1 66.25n 0.1 67.25n -0.1 216.25n -0.1 217.25n 0.25)
+* TWO CIRCUITS
+* part 0 is the stage with the sequencer in cosimulation, part 1 the mapped sequencer alone with
+* the same clock, reset, lowrate and decisions. Together in one circuit the logic's picosecond
+* steps held back the whole stage.
+.if (part == 0)
+vramp ramp 0 1
+.include stage_fixture.inc
+.include sequencer_rtl.inc
+vdiff vin_diff 0 0.1
+.else
+.include sequencer_gates.inc
+.endif
 
 .control
-save v(vdd) i(vdd) v(vrefp) v(refp_source) i(brefp_source) v(refn_source) i(brefn_source) v(cm_source)
+* STAGE
+* One run covers both modes, because the cosimulated sequencer does not start again after a
+* reset. It starts at 5 MS/s, and lowrate falls at 100 ns, so the first frame (12.55 to
+* 212.55 ns) is at 5 MS/s and the stage runs at 20 MS/s from its end. The 20 MS/s frame is
+* read four frames later, where the bias has settled to within 0.2 % of its final power.
+* ngspice reports the pause at 100 ns as too many iterations without convergence, as it does
+* for every pause with XSPICE devices, and resumes from the same point.
+save v(vdd) i(vdd) v(refp_source) i(brefp_source) v(refn_source) i(brefn_source) v(cm_source)
 + i(bcm_source) v(ibias) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate)
-+ v(mode) v(p2)
-tran 20p 130n
++ v(mode)
+stop when time = 100n
+tran 20p 462.5n 0 200p
+alter vlowrate dc = 0
+resume
 let delivered = -v(vdd)*i(vdd) - v(refp_source)*i(brefp_source) - v(refn_source)*i(brefn_source)
 + - v(cm_source)*i(bcm_source) + v(ibias)*(10u - v(ibias)/10meg) - v(clk_source)*i(vclk)
 + - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
-meas tran p20_w avg delivered from=26.25n to=126.25n
-meas tran mode20 avg v(mode) from=26.25n to=126.25n
-let p20_mw = p20_w*1e3
-print p20_mw
+meas tran analog5_w avg delivered from=12.5n to=212.5n
+meas tran mode5 avg v(mode) from=12.5n to=212.5n
+meas tran analog20_w avg delivered from=412.5n to=462.5n
+meas tran mode20 avg v(mode) from=412.5n to=462.5n
+let analog20_mw = analog20_w*1e3
+let analog5_mw = analog5_w*1e3
+set analog20 = $&analog20_mw
+set analog5 = $&analog5_mw
 
-alterparam lowrate=1
+* LOGIC
+* The logic needs no frames to settle, so it is read in the first frame of each mode. It runs at
+* reltol 3e-4, where its power is within 0.3 % of a run at 1e-4 with 20 ps steps in less than
+* half the time.
+alterparam part=1
 reset
-tran 20p 430n
-let delivered = -v(vdd)*i(vdd) - v(refp_source)*i(brefp_source) - v(refn_source)*i(brefn_source)
-+ - v(cm_source)*i(bcm_source) + v(ibias)*(10u - v(ibias)/10meg) - v(clk_source)*i(vclk)
-+ - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
-meas tran p5_w avg delivered from=26.25n to=426.25n
-meas tran mode5 avg v(mode) from=26.25n to=426.25n
-let p5_mw = p5_w*1e3
-print p5_mw
+option reltol=3e-4
+save v(vdd) i(vdd) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate) v(mode)
+tran 20p 262.5n 0 200p
+let delivered = -v(vdd)*i(vdd) - v(clk_source)*i(vclk) - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
+meas tran logic5_w avg delivered from=12.5n to=212.5n
+meas tran logic_mode5 avg v(mode) from=12.5n to=212.5n
+meas tran logic20_w avg delivered from=212.5n to=262.5n
+meas tran logic_mode20 avg v(mode) from=212.5n to=262.5n
+
+* FIGURES
+* The stage's vectors stay with its own run, so its figures come over as variables.
+let analog20_mw = $analog20
+let analog5_mw = $analog5
+let logic20_mw = logic20_w*1e3
+let logic5_mw = logic5_w*1e3
+let p20_mw = analog20_mw + logic20_mw
+let p5_mw = analog5_mw + logic5_mw
+print analog20_mw logic20_mw p20_mw analog5_mw logic5_mw p5_mw
 .endc

@@ -1,11 +1,10 @@
-subadc trip points by bisection, one conversion a threshold in each pass
+subadc trip points through the stage's input network, by bisection, one conversion a threshold in each pass
 
+.include ../spice/mdac.spice
+.include ../spice/amp.spice
 .include ../spice/subadc.spice
 
-.param frame=50n
-.param b0=-0.3125 b1=-0.1875 b2=-0.0625 b3=0.0625 b4=0.1875 b5=0.3125
-
-* SUPPLY AND REFERENCES
+* SUPPLY, REFERENCES AND BIAS
 vdd vdd 0 {vdd}
 Vrp refp 0 0.85
 Vrn refn 0 0.35
@@ -13,33 +12,38 @@ Rrp refp vrefp 20
 Rrn refn vrefn 20
 Crp vrefp 0 50p
 Crn vrefn 0 50p
+Vcm cm_source 0 0.6
+Rcm cm_source vcm 20
+Ccm vcm 0 50p
+Ibias 0 ibias 10u
+Rbias ibias 0 10meg
+Vlowrate lowrate 0 0
 
 * INPUTS
-* Frame K holds the present guess for threshold K.
-Vinp srcp 0 PWL(0 {0.6+b0/2}
-+ {1*frame} {0.6+b0/2} {1*frame+80p} {0.6+b1/2}
-+ {2*frame} {0.6+b1/2} {2*frame+80p} {0.6+b2/2}
-+ {3*frame} {0.6+b2/2} {3*frame+80p} {0.6+b3/2}
-+ {4*frame} {0.6+b3/2} {4*frame+80p} {0.6+b4/2}
-+ {5*frame} {0.6+b4/2} {5*frame+80p} {0.6+b5/2}
-+ )
-Vinn srcn 0 PWL(0 {0.6-b0/2}
-+ {1*frame} {0.6-b0/2} {1*frame+80p} {0.6-b1/2}
-+ {2*frame} {0.6-b1/2} {2*frame+80p} {0.6-b2/2}
-+ {3*frame} {0.6-b2/2} {3*frame+80p} {0.6-b3/2}
-+ {4*frame} {0.6-b3/2} {4*frame+80p} {0.6-b4/2}
-+ {5*frame} {0.6-b4/2} {5*frame+80p} {0.6-b5/2}
-+ )
+* The control section sets each frame's level while the transient is paused at the frame's start.
+Vinp srcp 0 0.6
+Vinn srcn 0 0.6
 Rsp srcp vinp 50
 Rsn srcn vinn 50
-XCsp vinp 0 cap_cmim w=25.82u l=25.82u
-XCsn vinn 0 cap_cmim w=25.82u l=25.82u
 
-* STROBE AND TOP-PLATE FLAG
-Vstrobe strobe_src 0 PULSE(0 {vdd} 20.3125n 80p 80p 4.6075n {frame})
-Vtpoff tpoff_src 0 PULSE(0 {vdd} 20.4125n 80p 80p 26.3825n {frame})
-Rstrobe strobe_src strobe 50
-Rtpoff tpoff_src tpoff 50
+* PHASES
+* The input tracks through the whole run and every DAC drive is low. The frame is that of
+* 20 MS/s, so the comparators fire every 50 ns as in the stage. p1e falls with the strobe, as in
+* the stage, so the comparators fire on the sampling capacitors with their top plates open. At
+* the frame's end the strobe falls, p1e rises to put the top plates back on vcmin and the next
+* input is applied, so a frame has two events to simulate.
+Vp1 p1 0 {vdd}
+Vp2 p2 0 0
+Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.6075n 50n)
+Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.6075n 50n)
+Vdac dac 0 0
+
+* INPUT NETWORK
+* The amplifier is held in reset by p2 and gives the top plates vcmin, at the level it has in
+* the stage at each corner, and its input pair loads the top plates as it does there.
+Xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
++ dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac rst tpoff mdac
+Xamp vdd 0 vgp vgn vop von vcm vcmin ibias lowrate rst amp
 
 Xdut vdd 0 vinp vinn vrefp vrefn strobe tpoff c5 c4 c3 c2 c1 c0 subadc
 
@@ -55,50 +59,50 @@ let ideal[4] = 0.1875
 let ideal[5] = 0.3125
 let low = ideal - 0.05
 let high = ideal + 0.05
-let guess = ideal
 let bad = 0
 
 * BISECTION
 * Nine halvings take the 100 mV bracket below 0.2 mV. A trip point outside the
-* bracket ends at its edge, 50 mV from ideal.
-let step = 0
-while step < 9
-  let k = 0
-  while k < 6
-    let guess[k] = (low[k] + high[k]) / 2
-    let k = k + 1
+* bracket ends at its edge, 50 mV from ideal. Conversion n takes the guess for threshold
+* n mod 6 in frame n + 1, in one transient that pauses at every frame's start to set the
+* input, so the operating point is solved once.
+* Frame 0 converts without being judged. A comparator's tail starts from the operating point
+* there and from its last reset in every later frame, and the kick differs between the two.
+let conversions = 54
+let frame = 50e-9
+let level_p = 0.6 + ideal[0] / 2
+let level_n = 0.6 - ideal[0] / 2
+alter vinp dc = $&level_p
+alter vinn dc = $&level_n
+let tstop = frame
+stop when time = $&tstop
+tran 100p 2.75u 0 2n
+let n = 0
+while n < conversions
+  let k = n - 6 * floor(n / 6)
+  let guess = (low[k] + high[k]) / 2
+  let level_p = 0.6 + guess / 2
+  let level_n = 0.6 - guess / 2
+  alter vinp dc = $&level_p
+  alter vinn dc = $&level_n
+  if n < conversions - 1
+    let tstop = (n + 2) * frame
+    stop when time = $&tstop
   end
-  let g0 = guess[0]
-  let g1 = guess[1]
-  let g2 = guess[2]
-  let g3 = guess[3]
-  let g4 = guess[4]
-  let g5 = guess[5]
-  alterparam b0 = $&g0
-  alterparam b1 = $&g1
-  alterparam b2 = $&g2
-  alterparam b3 = $&g3
-  alterparam b4 = $&g4
-  alterparam b5 = $&g5
-  reset
-  tran 20p 300n 0 100p
+  resume
   let half = v(vdd)[0] / 2
-  let k = 0
-  foreach out c0 c1 c2 c3 c4 c5
-    let tcap = k * 50e-9 + 23.4375e-9
-    let level = -1
-    meas tran level find v($out) at=$&tcap
-    if level < -0.5
-      let bad = bad + 1
-    end
-    if level > half
-      let high[k] = guess[k]
-    else
-      let low[k] = guess[k]
-    end
-    let k = k + 1
+  let tcap = (n + 1) * frame + 48.4375e-9
+  let level = -1
+  meas tran level find v(c$&k) at=$&tcap
+  if level < -0.5
+    let bad = bad + 1
   end
-  let step = step + 1
+  if level > half
+    let high[k] = guess
+  else
+    let low[k] = guess
+  end
+  let n = n + 1
 end
 
 * ERRORS

@@ -114,6 +114,83 @@ Second review
      - ``subadc_tran`` shows the gate with tpoff both before and after the strobe; ``stage20``
        runs the gated clock at every corner
 
+Review of the first cut
+-----------------------
+
+The first cut of the whole stage was read and simulated by a reviewer who had no part in it. Each
+finding came with the run that showed it; the table gives the fix and the run of this version that
+covers it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The reset shorted the outputs and the first-stage outputs but not the first-stage side of
+       each Cc, so at ss_cold a difference of 8 to 24 mV was left at each p1e fall and came back
+       as the next conversion's error (``stage20`` 2.51 %FS at ss_cold).
+     - blocked function and residue_20 at the slow corners
+     - A long-channel transmission gate shorts mp to mn on rst (XMcn, XMcp in ``ota``). The output
+       short was too weak as well: 8 um devices at L = 0.5 um gave 2.2 kohm at ss_cold, and
+       1.27 mV was still left at the p1e fall. It is now 32 um and 64 um at L = 1 um (0.55 kohm),
+       with stronger rst and rstb drivers.
+     - ``stage20`` and ``stage5`` print ``leftover_mv``, the output difference at each p1e fall:
+       at most 0.026 mV over the five corners (``stage20``), and ss_cold now reads 0.0087 %FS
+   * - FC2
+     - At t = 0 the bridges gave p1e = 0, so the top plates floated with no DC path and the
+       operating point of the stage benches was not the reset state.
+     - blocked function and residue_5 at ss_cold
+     - The fixture holds p1e, p2e_b and mode at their reset levels until the logic drives them
+       (``bench/sequencer_rtl.inc``), the ``.nodeset`` is gone and reset is released at 98.5 ns.
+       Conversions that start from the reset state at the hot corners see the bottom plates,
+       which leak to about 1 V while reset holds them floating, kick the common mode at the first
+       sampling phase; the stage benches treat the first two conversions after reset as warm-up
+       (printed, not judged), as ``ready`` does for 64 frames.
+     - ``stage20`` and ``stage5`` print the operating point (top plates equal to vcmin, outputs
+       at 0.59 to 0.61 V at every corner); ``startup`` from a supply ramp
+   * - FC3
+     - The margin 180 - abs(phase) could not tell a stable loop from an unstable one, the
+       common-mode return ratios started near 180 degrees with their low-frequency gain not
+       judged, and the reset configuration was not checked.
+     - the pm_cm1 and pm_cm2 figures meant nothing as printed
+     - ``loops`` now takes the margin with its sign: a loop that starts near 180 degrees (one
+       right-half-plane pole of the opened system) must turn towards 270 degrees, and its margin
+       is that turn; a loop near 0 degrees keeps 180 plus its phase change. A loop that turns the
+       wrong way reads a negative margin. The low-frequency return ratios are rows of their own
+       (``gain_margin_cm1``, ``gain_margin_cm2``, at least 10 dB), the reset configuration has
+       its own margins (``pm_cm1_reset``, ``pm_cm2_reset``), and ``cm_step`` kicks the output
+       common mode by about 40 mV in the reset and in the hold (``cm_ring_reset``,
+       ``cm_ring_hold``, at most 20 % swing past the final level).
+     - ``loops`` and ``cm_step`` at every corner, both modes
+   * - FC4
+     - ``amp_step``, ``loops`` and ``noise`` built their own hold network with other switches and
+       a 50 ns reset, which hid FC1.
+     - misled every amplifier figure
+     - The three benches include ``bench/amp_fixture.inc``, which places the ``mdac`` subcircuit
+       itself with its switches, drivers and reset, and ``amp_step`` runs the 20 MS/s frame with
+       the 28 ns reset.
+     - ``amp_step`` at ss_cold: 0.12 %FS with the old output short, as ``stage20`` (0.12), and
+       0.029 %FS with the new one
+   * - FC5
+     - ``thresholds`` loaded each sub-ADC input with 1 pF behind 50 ohm, where the stage gives
+       about 0.35 pF, and the tap capacitors were sized against the wrong load.
+     - risked thresholds
+     - ``thresholds`` drives the sub-ADC through the stage's own sampling network.
+     - ``thresholds``, 16 samples
+   * - FC6
+     - CI took 66 minutes on 8 cores and about 400 CPU-minutes.
+     - risked every landing
+     - The power bench counts the logic as transistors in a transient of its own, ``startup``
+       holds the phases at their reset levels with no clock, ``psrr`` simulates only the
+       sampling network and the amplifier, and the stage benches keep the raw time points (no
+       resampling) with a 50 ps print step, which moved no figure by more than 0.002 %FS at tt.
+     - CI time printed by ``.ci/run``
+
 Changes since the review
 ------------------------
 

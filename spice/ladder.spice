@@ -21,13 +21,14 @@ XR15 n14 n15 vss rppd w=1u l=3.6u  $ equal to XR1
 XR16 n15 vrefn vss rppd w=1u l=3.6u  $ equal to XR1
 
 * TAP DECOUPLING
-* Each tap carries 0.75 pF so its share of the comparators' gate-charge kick matches the
-* kick on the inputs (six gates on 1 pF behind 50 ohm). Without it the taps follow the
-* tails and the outer thresholds fall towards zero by more than 50 mV.
-XC5p tp5 vss cap_cmim w=22.36u l=22.36u  $ 0.75 pF, balances tap and input kick
-XC3p tp3 vss cap_cmim w=22.36u l=22.36u  $ as XC5p
-XC1p tp1 vss cap_cmim w=22.36u l=22.36u  $ as XC5p
-XC1n tn1 vss cap_cmim w=22.36u l=22.36u  $ as XC5p
-XC3n tn3 vss cap_cmim w=22.36u l=22.36u  $ as XC5p
-XC5n tn5 vss cap_cmim w=22.36u l=22.36u  $ as XC5p
+* Each tap carries 0.575 pF so its share of the comparators' gate-charge kick matches the
+* kick on the inputs, which see 50 ohm and the sampling capacitors behind the bootstrapped
+* switches with their top plates open. Without it the taps follow the tails and the outer
+* thresholds fall towards zero by more than 50 mV.
+XC5p tp5 vss cap_cmim w=19.58u l=19.58u  $ 0.575 pF, balances tap and input kick
+XC3p tp3 vss cap_cmim w=19.58u l=19.58u  $ as XC5p
+XC1p tp1 vss cap_cmim w=19.58u l=19.58u  $ as XC5p
+XC1n tn1 vss cap_cmim w=19.58u l=19.58u  $ as XC5p
+XC3n tn3 vss cap_cmim w=19.58u l=19.58u  $ as XC5p
+XC5n tn5 vss cap_cmim w=19.58u l=19.58u  $ as XC5p
 .ends

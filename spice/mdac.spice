@@ -99,10 +99,12 @@ XI5 tpo1 tpoff vdd vss mdac_inv wn=2u wp=4u
 * opens only after the reference switches have closed.
 XI6 p2 p2b vdd vss mdac_inv
 XI7 p2b p2d vdd vss mdac_inv wn=2u wp=4u
-XI8 p2d rst vdd vss mdac_inv wn=4u wp=8u                  ; also drives the first-stage reset in the amplifier
-XI9 rst rstb vdd vss mdac_inv wn=2u wp=4u
-XMRN vop rst von vss sg13_lv_nmos w=8u l=0.5u ng=2        ; about 2 kohm at ss_cold, 0.6 V common mode
-XMRP vop rstb von vdd sg13_lv_pmos w=8u l=0.5u ng=2       ; about 8 kohm at ss_cold, helps at the fast corners
+XI8 p2d rst vdd vss mdac_inv wn=8u wp=16u                 ; also drives the first-stage and Cc resets in the amplifier
+XI9 rst rstb vdd vss mdac_inv wn=8u wp=16u                ; 64 um of long PMOS gate
+* Long channel for the lower threshold: the pair is about 550 ohm at ss_cold, 0.6 V common mode,
+* so the outputs lose a 0.5 V residue to well under 0.1 mV within the 28 ns reset.
+XMRN vop rst von vss sg13_lv_nmos w=32u l=1u ng=8         ; about 0.9 kohm at ss_cold
+XMRP vop rstb von vdd sg13_lv_pmos w=64u l=1u ng=8        ; about 1.5 kohm at ss_cold
 
 * WIRE LOADS
 XWGP vgp vss cparasitic c=20f

@@ -30,8 +30,12 @@ XM7dc cm1 vcp cm1d vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ four cascode fingers
 * weaker short left a stale top-plate difference amplified into the next hold.
 XMrn xp rst xn vss sg13_lv_nmos w=16u l=1u ng=4 $ long channel for its lower threshold
 XMrp xp rstb xn vdd sg13_lv_pmos w=32u l=1u ng=4
-XMi1n rstb rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMi1p rstb rst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* The Cc nodes are shorted too. Through the nulling device alone their difference outlived the
+* 28 ns reset at ss_cold and came back as the next conversion's error.
+XMcn mp rst mn vss sg13_lv_nmos w=16u l=1u ng=4
+XMcp mp rstb mn vdd sg13_lv_pmos w=32u l=1u ng=4
+XMi1n rstb rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two long PMOS shorts, about 0.9 pF
+XMi1p rstb rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * SECOND STAGES
 * Cascoded so that the gain no longer rests on the short device's output resistance. The
@@ -49,8 +53,8 @@ XM12c von cm2 vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
 * PMOS nulling devices, each in its own well on its first-stage side, so the replica finger
 * sets their Vsg with no body effect. An NMOS gate would need vref1 plus a Vgs, which is
 * above vdd at ss_cold.
-XMzp xp vzp mp xp sg13_lv_pmos w=40u l=0.3u ng=10 $ triode, ten replica fingers, own well on xp
-XMzn xn vzp mn xn sg13_lv_pmos w=40u l=0.3u ng=10
+XMzp xp vzp mp xp sg13_lv_pmos w=28u l=0.3u ng=7 $ triode, seven replica fingers, so Rz is 1/7 of the replica finger; own well on xp
+XMzn xn vzp mn xn sg13_lv_pmos w=28u l=0.3u ng=7
 XCcp mp vop cap_cmim w=25.8u l=25.8u $ 1.0 pF
 XCcn mn von cap_cmim w=25.8u l=25.8u
 
@@ -139,9 +143,4 @@ XMN11 k11 nsink vss vss sg13_lv_nmos w=4u l=1u ng=1
 XM11r vpl2 vpl2 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ second-stage load finger
 XCpl2 vpl2 vdd cap_cmim w=15u l=15u
 
-* WIRE LOADS
-XWxp xp vss cparasitic c=10f
-XWxn xn vss cparasitic c=10f
-XWvcmin vcmin vss cparasitic c=20f
-XWnsink nsink vss cparasitic c=20f
 .ends

@@ -45,7 +45,7 @@ test residue-reference-drop-read {the same stage judged against 0.5 V would read
     near [dict get $figures err_pct] 0.372
 } -result 1
 
-test residue-read-before-kick {the kick in the middle of the p2e fall is not read} -body {
+test residue-read-before-kick {the kick from 90 % of the p2e fall on is not read} -body {
     set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0}}]
     expr {[dict get $figures err_pct] < 1e-9}
 } -result 1
@@ -78,6 +78,29 @@ test residue-overrange {an overrange conversion is printed apart and never judge
     list [near [dict get $figures overrange_err_pct] 1.0] [near [dict get $figures err_pct] 0.01]
 } -result {1 1}
 
+test residue-warm-up {a warm-up conversion after reset is printed apart and never judged} -body {
+    set figures [figures_of {{vin 0.25 vr 0.5 halves 6 vout 0.03 role 3} {vin 0.1 vr 0.5 halves 5 vout -0.0999 role 0}}]
+    list [near [dict get $figures err_pct] 0.01] [dict exists $figures warm_up_err_pct]
+} -result {1 0}
+
+# LEFTOVER AT THE SAMPLING INSTANT
+test residue-leftover-known {an output difference of -0.05 mV at the p1e fall reads 0.05 mV} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 leftover -0.00005}}]
+    list [near [dict get $figures leftover_mv] 0.05] [near [dict get $figures err_pct] 0.0]
+} -result {1 1}
+
+test residue-leftover-order-1 {worst leftover first} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 leftover 0.0003}
+        {vin 0.2 vr 0.5 halves 5 vout 0.3 role 0 leftover -0.0001}}]
+    near [dict get $figures leftover_mv] 0.3
+} -result 1
+
+test residue-leftover-order-2 {worst leftover last} -body {
+    set figures [figures_of {{vin 0.2 vr 0.5 halves 5 vout 0.3 role 0 leftover -0.0001}
+        {vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 leftover -0.0003}}]
+    near [dict get $figures leftover_mv] 0.3
+} -result 1
+
 # BAD INPUT
 test residue-missing-file {a missing file stops with its name} -body {
     residue::main [file join $here cases no_such_waveform.txt]
@@ -105,7 +128,15 @@ test residue-no-conversion {a run with no p2e fall gives no figure} -body {
         {{0 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0} {1e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}
          {2e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}}
     residue::main $path
-} -returnCodes error -match glob -result {*no conversion was found*}
+} -returnCodes error -match glob -result {*none.txt: no conversion was found*}
+
+test residue-no-sample {a run whose p1e never falls gives no figure and names the file} -body {
+    set path [makeFile {} no_sample.txt]
+    synthetic::write $path {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)} \
+        {{0 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0} {1e-9 0.6 0.6 0.85 0.35 0.6 0.6 1.2 1.2 0 0 0 0 0 0 0 0 0}
+         {2e-9 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0}}
+    residue::main $path
+} -returnCodes error -match glob -result {*no_sample.txt: no conversion was found*}
 
 test residue-command-exit {the command exits non-zero on a missing file} -body {
     set code [catch {exec tclsh [file join $here .. tools residue.tcl] [file join $here cases no_such_waveform.txt]} message]

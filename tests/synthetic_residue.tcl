@@ -1,9 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] synthetic.tcl]
 
-# A conversion every 50 ns: p1e falls at 20.3 ns, the input moves to a wrong value at 22 ns,
+# A conversion every 50 ns: p1e falls at 20.3 ns with the outputs apart by the conversion's
+# leftover (or by a wrong value where it has none), the input moves to a wrong value at 22 ns,
 # p2e is high from 25 ns and falls from 45.2 to 45.4 ns, and the output ramps from the wrong
-# value to the residue by 40 ns, is kicked by 1 mV in the middle of the p2e fall and leaves it
-# at 46 ns. A reduction that reads at the wrong edge, or late in the p2e fall, reads a wrong
+# value to the residue by 40 ns, holds it until p2e is down to 97 % at 45.22 ns, is kicked by
+# 0.5 mV at 90 % and 1 mV in the middle of the fall, and leaves it at 46 ns. A reduction that reads at the wrong edge, or late in the p2e fall, reads a wrong
 # value.
 proc synthetic::residue {path conversions} {
     set names {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role)
@@ -11,20 +12,23 @@ proc synthetic::residue {path conversions} {
     set rows {}
     set start 0.0
     foreach conversion $conversions {
+        set leftover ""
         dict with conversion {}
         set wrong_vin [expr {-$vin + 0.1}]
         set wrong_out [expr {$vout + 0.25}]
+        set start_out [expr {$leftover eq "" ? $wrong_out : $leftover}]
         foreach {time_ns input output p1e p2e bits} [list \
-            0.0  $vin $wrong_out 1.2 0 0 \
-            20.2 $vin $wrong_out 1.2 0 0 \
-            20.4 $vin $wrong_out 0 0 0 \
+            0.0  $vin $start_out 1.2 0 0 \
+            20.2 $vin $start_out 1.2 0 0 \
+            20.4 $vin $start_out 0 0 0 \
             22.0 $vin $wrong_out 0 0 0 \
             22.1 $wrong_vin $wrong_out 0 0 0 \
             24.9 $wrong_vin $wrong_out 0 0 0 \
             25.0 $wrong_vin $wrong_out 0 1.2 1 \
             40.0 $wrong_vin $vout 0 1.2 1 \
             45.2 $wrong_vin $vout 0 1.2 1 \
-            45.25 $wrong_vin $vout 0 0.9 1 \
+            45.22 $wrong_vin $vout 0 1.164 1 \
+            45.25 $wrong_vin [expr {$vout + 0.0005}] 0 0.9 1 \
             45.3 $wrong_vin [expr {$vout + 0.001}] 0 0.6 1 \
             45.4 $wrong_vin [expr {$vout + 0.001}] 0 0 1 \
             46.0 $wrong_vin $vout 0 0 1 \

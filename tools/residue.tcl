@@ -3,21 +3,21 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 namespace eval residue {
     variable columns {vinp vinn vrefp vrefn vop von p1e p2e role
         dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7}
-    variable roles {0 judged 1 full_scale 2 overrange}
+    variable roles {0 judged 1 full_scale 2 overrange 3 warm_up}
 }
 
 # CONVERSIONS
 # Each p1e fall is a sampling instant, where vin and vr are read at the stage's pins, so a drop
 # of the references under the ladder's current is no error of the stage. The residue is read
-# where the next p2e fall begins (90 % of the logic level): the next stage's switch kicks the
-# outputs during that edge, after its own capacitors have let go, and that kick is its error.
-# D is read at the same instant from the p-side halves on vrefp.
+# where the next p2e fall begins (98 % of the logic level): the next stage's switch feeds its
+# gate edge through to the outputs from the first part of that edge on, and that kick is the
+# next stage's error. D is read at the same instant from the p-side halves on vrefp.
 proc residue::conversions {table} {
     variable roles
     set high [waveform::maximum $table p1e]
     set logic_level [expr {$high / 2.0}]
     set samples [waveform::crossings $table p1e $logic_level fall]
-    set reads [waveform::crossings $table p2e [expr {0.9 * $high}] fall]
+    set reads [waveform::crossings $table p2e [expr {0.98 * $high}] fall]
 
     set found {}
     foreach sample $samples {
@@ -41,13 +41,14 @@ proc residue::conversions {table} {
         }
         set level [expr {$halves - 4}]
         set vout [expr {[waveform::value $table vop $read] - [waveform::value $table von $read]}]
+        set leftover [expr {[waveform::value $table vop $sample] - [waveform::value $table von $sample]}]
         set ideal [expr {4.0 * $vin - $level * $vr}]
         set role_value [expr {round([waveform::value $table role $sample])}]
         if {![dict exists $roles $role_value]} {
             error "conversion at [format %.4g $sample] s has role $role_value, which is none of [dict keys $roles]"
         }
         lappend found [dict create sample $sample read $read vin $vin vr $vr level $level vout $vout \
-            ideal $ideal error_pct [expr {($vout - $ideal) * 100.0}] role [dict get $roles $role_value]]
+            ideal $ideal leftover $leftover error_pct [expr {($vout - $ideal) * 100.0}] role [dict get $roles $role_value]]
     }
     if {![llength $found]} {
         error "no conversion was found (no p1e fall followed by a p2e fall)"
@@ -57,16 +58,21 @@ proc residue::conversions {table} {
 
 # FIGURES
 # err_pct is the worst magnitude over every judged conversion, fs_err_pct over the full-scale
-# steps alone. An overrange conversion is only printed.
+# steps alone. Overrange and warm-up conversions are only printed, and so is the leftover
+# output difference at each sampling instant.
 proc residue::figures {conversions} {
     set worst -1
     set worst_full_scale -1
     set worst_overrange -1
+    set worst_leftover 0.0
     foreach conversion $conversions {
+        set worst_leftover [expr {max($worst_leftover, abs([dict get $conversion leftover]))}]
         set size [expr {abs([dict get $conversion error_pct])}]
         switch [dict get $conversion role] {
             overrange {
                 set worst_overrange [expr {max($worst_overrange, $size)}]
+            }
+            warm_up {
             }
             full_scale {
                 set worst [expr {max($worst, $size)}]
@@ -80,7 +86,7 @@ proc residue::figures {conversions} {
     if {$worst < 0} {
         error "no conversion is judged"
     }
-    set figures [dict create err_pct $worst]
+    set figures [dict create err_pct $worst leftover_mv [expr {$worst_leftover * 1e3}]]
     if {$worst_full_scale >= 0} {
         dict set figures fs_err_pct $worst_full_scale
     }
@@ -92,14 +98,17 @@ proc residue::figures {conversions} {
 
 proc residue::main {path} {
     variable columns
-    set conversions [conversions [waveform::read $path $columns]]
+    set table [waveform::read $path $columns]
+    if {[catch {conversions $table} conversions]} {
+        error "$path: $conversions"
+    }
     set index 0
     foreach conversion $conversions {
-        puts [format "conversion %2d %-10s vin %8.2f mV  vr %8.3f mV  D %+d  residue %8.3f mV  ideal %8.3f mV  error %+.4f %%FS" \
+        puts [format "conversion %2d %-10s vin %8.2f mV  vr %8.3f mV  D %+d  residue %8.3f mV  ideal %8.3f mV  error %+.4f %%FS  leftover %+.4f mV" \
             [incr index] [dict get $conversion role] [expr {[dict get $conversion vin] * 1e3}] \
             [expr {[dict get $conversion vr] * 1e3}] [dict get $conversion level] \
             [expr {[dict get $conversion vout] * 1e3}] [expr {[dict get $conversion ideal] * 1e3}] \
-            [dict get $conversion error_pct]]
+            [dict get $conversion error_pct] [expr {[dict get $conversion leftover] * 1e3}]]
     }
     dict for {name value} [figures $conversions] {
         puts [format "%s = %.6g" $name $value]

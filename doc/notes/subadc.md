@@ -65,3 +65,26 @@ The balance depends on the impedance that drives the inputs. With 0.35 pF per si
 - **Slow decision.** The larger latch at 0.5 um length took 1.73 ns at ss_cold for a conversion 2 mV above the -62.5 mV threshold. Fix: same gate areas at shorter lengths (pairs 8 um / 0.5 um, latch NMOS 6 um / 0.25 um, latch PMOS 0.13 um), which gave 0.98 ns for the same conversion.
 - **Bench, near-threshold inputs.** The conversion 2 mV above -62.5 mV read code 2 at ss_cold and 5 MS/s, because that comparator's own error there is 1.9 mV. The two slow conversions now sit 5 mV above the threshold.
 - **Bench, read check.** A settled low output reads slightly below 0 V at ss_cold, which the first version counted as a failed read. A read now fails only when the measure leaves its -1 V preset.
+
+## Thresholds through the input network
+
+The `thresholds` bench now drives the sub-ADC through `mdac` and `amp`, from the 50 ohm sources. In every frame `p1` stays high, every DAC drive low and `p2` low, so the amplifier is in reset and gives the top plates `vcmin` (0.654 V at tt in 20 MS/s mode). `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns), and the input is set while the transient pauses at each frame's start, so one operating point serves all 54 conversions.
+
+We sized the tap capacitors again for this load, with no mismatch:
+
+| Tap capacitor | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.5 pF | 9.1 | | | | |
+| 0.55 pF | 6.0 | 8.5 | 8.9 | 5.2 | 5.8 |
+| 0.575 pF | 4.6 | | 7.9 | 7.5 | |
+| 0.6 pF | 4.8 | 6.0 | | 9.7 | 3.0 |
+
+Worst threshold error in mV. Smaller capacitors pull the thresholds inwards at the slow corners and larger ones push the outer pair outwards at ff_cold, so we use 0.575 pF. The ±187.5 mV pair stays 4 to 8 mV inside its ideal at every value, and the ±62.5 mV pair 2 to 4 mV.
+
+The bench costs far more than before. Each frame has two events (the fire, and the strobe fall with `p1e` rising), about 230 time points in all, and the network adds some 300 PSP devices. A sample took about 4 minutes of CPU at tt on the loaded machine.
+
+### Design failures
+
+- **Thresholds pushed outwards.** With the stage's network in place of 1 pF on each input, the 0.75 pF taps left the outer thresholds 16 to 19 mV outside their ideal (tt, no mismatch, 20 ns frames). Cause: the inputs now carry far less capacitance, so they move more under the kick than the taps do. Fix: 0.575 pF taps.
+- **Bench, first conversion.** The first conversion after the operating point read comparator 0 on the wrong side of its trip point, and in five of nine runs its error then ended at +0.1 mV, the first step above ideal. Cause: the tails start the first fire from 0.79 V, against 0.61 to 0.63 V after a reset 45 ns earlier, so the kick differs. Fix: frame 0 converts without being judged.
+- **Bench, short frames.** With 20 ns frames the ±187.5 mV thresholds moved by up to 5 mV against 40 ns frames. Cause: 15 ns between the reset kick and the next fire, and an average kick current into the ladder 2.5 times that of 20 MS/s. Fix: 50 ns frames, as at 20 MS/s.
