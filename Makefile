@@ -37,7 +37,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
@@ -61,18 +61,21 @@ check: rtl gates layout test
 
 # RECORDED STUDIES
 # Too long for CI. Each prints its table; the figures are recorded in doc/records/.
-mismatch: rtl
+mismatch: rtl layout
 	signoff run studies/mismatch.toml -j $(JOBS) --out build/studies/mismatch; status=$$?; \
 	cat build/studies/mismatch/spec/table.md; exit $$status
 
 # Each block's shortest bench at the crossings of passives against transistors
 CROSSED := ss_cold_fast_passives,ss_hot_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives,ff_hot_low_supply
 
-crossed: rtl
+# A row missed at a crossing is a finding, so both halves run and the status comes last.
+crossed: rtl layout
+	status=0; \
 	signoff sim studies/crossed.toml loops cm_step startup --corner $(CROSSED) --at lowrate=0,1 \
-		-j $(JOBS) --out build/studies/crossed_modes
+		-j $(JOBS) --out build/studies/crossed_modes || status=1; \
 	signoff sim studies/crossed.toml amp_step mdac_switch subadc_tran --corner $(CROSSED) \
-		-j $(JOBS) --out build/studies/crossed
+		-j $(JOBS) --out build/studies/crossed || status=1; \
+	exit $$status
 
 
 .DELETE_ON_ERROR:

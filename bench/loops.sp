@@ -118,9 +118,10 @@ meas ac ugf_ota when a0 = 0 fall = 1
 * crossing, and the margin is that rise. A loop that starts near 0 degrees keeps the usual
 * margin, 180 degrees plus its phase. Both are taken from the nominal start (the multiple of 180
 * degrees nearest the 1 kHz phase), because the bench's own DC path still turns the phase by a
-* few degrees at 1 kHz. A loop that turns the wrong way reads a negative margin, and a loop
-* below 0 dB at low frequency, more than 30 degrees off its nominal start, or with no crossing,
-* reads none.
+* few degrees at 1 kHz. The turn is taken within one revolution, so a whole-turn step of the
+* phase unwrapping reads nothing. A loop that turns the wrong way reads a negative margin, and a
+* loop below 0 dB at low frequency, more than 30 degrees off its nominal start, or with no
+* crossing, reads none.
 foreach loop dm cm1 cm2
   let mag = db(t_$loop)
   let phase = 180 * cph(t_$loop) / pi
@@ -136,9 +137,9 @@ foreach loop dm cm1 cm2
     meas ac phase_at_crossing find phase at = crossing
     let turn = phase_at_crossing - nominal
     if abs(start) < 90
-      let margin = 180 + turn
+      let margin = 180 + turn - 360 * ceil(turn / 360)
     else
-      let margin = turn
+      let margin = turn - 360 * floor((turn + 180) / 360)
     end
     let crossing_mhz = crossing / 1e6
     echo "fc_{$loop}_mhz = $&crossing_mhz"
@@ -222,9 +223,9 @@ foreach loop cm1 cm2
     meas ac phase_at_crossing find phase at = crossing
     let turn = phase_at_crossing - nominal
     if abs(start) < 90
-      let margin = 180 + turn
+      let margin = 180 + turn - 360 * ceil(turn / 360)
     else
-      let margin = turn
+      let margin = turn - 360 * floor((turn + 180) / 360)
     end
     echo "pm_{$loop}_reset = $&margin"
   else

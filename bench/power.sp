@@ -1,12 +1,12 @@
 power: supply, reference, bias and pin power in both modes, the logic as kit-cell transistors in a run of its own
 .include ../spice/stage.spice
-.param lowrate=1 release=6n part=0
+.param lowrate=1 release=6n part=0  $ reset ends early, because each nanosecond of logic costs seconds
 vdd vdd 0 {vdd}
 
 * TWO CIRCUITS
 * part 0 is the stage with the sequencer in cosimulation, part 1 the mapped sequencer alone with
-* the same clock, reset, lowrate and decisions. Together in one circuit the logic's picosecond
-* steps held back the whole stage.
+* the same clock, reset, lowrate and decisions. Apart, neither run carries the other's devices,
+* and the logic as transistors has some 2,600 of them.
 .if (part == 0)
 vramp ramp 0 1
 .include stage_fixture.inc
@@ -23,7 +23,8 @@ vdiff vin_diff 0 0.1
 * 212.55 ns) is at 5 MS/s and the stage runs at 20 MS/s from its end. The 20 MS/s frame is
 * read four frames later, where the bias has settled to within 0.2 % of its final power.
 * ngspice reports the pause at 100 ns as too many iterations without convergence, as it does
-* for every pause with XSPICE devices, and resumes from the same point.
+* for the first pause of any run. The run resumes from the same point, and the 5 MS/s frame
+* reads the same power as a run without the pause.
 save v(vdd) i(vdd) v(refp_source) i(brefp_source) v(refn_source) i(brefn_source) v(cm_source)
 + i(bcm_source) v(ibias) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate)
 + v(mode)

@@ -1,10 +1,9 @@
 subadc trip points through the stage's input network, by bisection, one conversion a threshold in each pass
 
 .include ../spice/mdac.spice
-.include ../spice/amp.spice
 .include ../spice/subadc.spice
 
-* SUPPLY, REFERENCES AND BIAS
+* SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 Vrp refp 0 0.85
 Vrn refn 0 0.35
@@ -12,12 +11,6 @@ Rrp refp vrefp 20
 Rrn refn vrefn 20
 Crp vrefp 0 50p
 Crn vrefn 0 50p
-Vcm cm_source 0 0.6
-Rcm cm_source vcm 20
-Ccm vcm 0 50p
-Ibias 0 ibias 10u
-Rbias ibias 0 10meg
-Vlowrate lowrate 0 0
 
 * INPUTS
 * The control section sets each frame's level while the transient is paused at the frame's start.
@@ -34,16 +27,23 @@ Rsn srcn vinn 50
 * input is applied, so a frame has two events to simulate.
 Vp1 p1 0 {vdd}
 Vp2 p2 0 0
-Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.6075n 50n)
-Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.6075n 50n)
+* The strobe and p1e end 0.1 ns before the frame does. With their last corner on the frame's
+* end, where the run pauses, two mismatch samples stopped with a timestep too small.
+Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.4275n 50n)
+Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.4275n 50n)
 Vdac dac 0 0
 
 * INPUT NETWORK
-* The amplifier is held in reset by p2 and gives the top plates vcmin, at the level it has in
-* the stage at each corner, and its input pair loads the top plates as it does there.
+* The amplifier is in reset in this phase, so sources hold its nodes: vcmin at 0.654 V, the level
+* that the amplifier gives at tt and 20 MS/s, and both outputs at the 0.6 V common mode. As drawn,
+* the amplifier has more devices than the rest of the bench together. The schematic amplifier in
+* place of these sources moved the thresholds by less than 1 mV, and vcmin from 0.55 to 0.75 V
+* moved them by less than 0.2 mV (tt, no mismatch).
 Xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
 + dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac rst tpoff mdac
-Xamp vdd 0 vgp vgn vop von vcm vcmin ibias lowrate rst amp
+Vcmin vcmin 0 0.654
+Vop vop 0 0.6
+Von von 0 0.6
 
 Xdut vdd 0 vinp vinn vrefp vrefn strobe tpoff c5 c4 c3 c2 c1 c0 subadc
 

@@ -140,7 +140,8 @@ covers it. Figures are from the schematic.
        1.27 mV was still left at the p1e fall. It is now 32 um and 64 um at L = 1 um (0.55 kohm),
        with stronger rst and rstb drivers.
      - ``stage20`` and ``stage5`` print ``leftover_mv``, the output difference at each p1e fall:
-       at most 0.026 mV over the five corners (``stage20``), and ss_cold now reads 0.0087 %FS
+       at most 0.025 mV over the five corners with the core extracted (``stage20``), where ss_cold
+       reads 0.041 %FS
    * - FC2
      - At t = 0 the bridges gave p1e = 0, so the top plates floated with no DC path and the
        operating point of the stage benches was not the reset state.
@@ -180,7 +181,11 @@ covers it. Figures are from the schematic.
      - ``thresholds`` loaded each sub-ADC input with 1 pF behind 50 ohm, where the stage gives
        about 0.35 pF, and the tap capacitors were sized against the wrong load.
      - risked thresholds
-     - ``thresholds`` drives the sub-ADC through the stage's own sampling network.
+     - ``thresholds`` drives the sub-ADC through the ``mdac`` subcircuit with its switches in the
+       phase where the comparators fire, from the 50 ohm sources. The amplifier is in reset there,
+       so sources hold vcmin and the outputs at the levels it gives (they moved the thresholds by
+       less than 1 mV against the schematic amplifier in their place). The tap capacitors are
+       0.575 pF for this load.
      - ``thresholds``, 16 samples
    * - FC6
      - CI took 66 minutes on 8 cores and about 400 CPU-minutes.
@@ -191,11 +196,80 @@ covers it. Figures are from the schematic.
        resampling) with a 50 ps print step, which moved no figure by more than 0.002 %FS at tt.
      - CI time printed by ``.ci/run``
 
+Review of the departures
+------------------------
+
+The departures listed below, and the resets added for FC1, were reviewed by a reviewer who got
+only the specification, the plan and the changed netlists (``ota``, ``cmfb1``, ``cmfb2``,
+``amp``, ``mdac``, ``ladder``) and simulated each case on the schematic. Its decks stay outside
+the repository; the table names the project's run that covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - An input common mode 50 mV away from 0.6 V moves the top plates by about 0.67 times that
+       in the hold, and at ff_hot the output common mode collapses: a full-scale conversion
+       missed by 1.2 %FS at +50 mV and 2.4 %FS at -50 mV (``amp_step`` with the input common
+       mode moved, 20 MS/s). At tt and ss_cold +50 mV passed with the output common mode 60 to
+       85 mV low, and at ff_hot +25 mV passed (0.014 %FS). The tail has no Vds margin at ff_hot,
+       cmfb1 controls 12 of the 32 first-stage load fingers, and cmfb2 has 83 mV of range left.
+     - risks function and the residue rows at ff_hot for an input common mode that is not 0.6 V
+     - Not fixed in this version. The input common mode is specified as 0.6 V and the benches
+       drive exactly that; the README gives +-25 mV as the tolerance that was run. The
+       fix is wider common-mode loops and Vds margin for the tail at ff_hot, which the
+       first-stage headroom work below needs too.
+     - listed in ``signoff/pending`` (``input_cm``)
+   * - RV2
+     - While reset holds p1, p2 and the DAC drive low, the bottom plates float, and at the hot
+       corners they leak to about 1 V. The first p1 rise pulls vcmin from 0.563 to 0.395 V
+       (ff_hot), the tail collapses, and the first conversion misses by 9.9 %FS.
+     - the first conversions after reset, inside the 64 frames of ``ready`` low
+     - The stage benches judge no conversion before the third after reset (warm-up conversions,
+       printed). Holding the bottom plates in reset is left for the next version.
+     - ``stage20``, ``stage5`` and ``amp_step`` print the warm-up conversions
+   * - RV3
+     - The reduction read the residue at 90 % of the p2e fall, where about a tenth of the next
+       stage's gate edge had already fed through: at ff_hot the full-scale residue read
+       0.070 %FS against 0.097 %FS before the edge.
+     - hid part of the residue_20 error at ff_hot
+     - ``tools/residue.tcl`` reads at 98 % of the fall, and its synthetic case kicks the output
+       from 90 % on. The A0 shortfall at ff_hot that this uncovers is recorded in
+       ``doc/attempts/a0.md``.
+     - tcltest ``residue-read-before-kick`` (fails at 90 %); ``stage20``
+   * - RV4
+     - With ten nulling fingers pm_dm at ff_hot was 55.9 degrees on the stage's own network. The
+       margin is steep in the nulling resistance (half of it gave 42 degrees).
+     - risked pm_dm on the extracted layout
+     - Seven fingers: 63.3 degrees at ff_hot on the schematic, with the crossover at 119 MHz.
+     - ``loops`` at every corner, both modes
+   * - RV5
+     - The sink XMNz under the nulling replica diode is out of saturation (Vds 0.119 V against
+       0.131 V at ss_cold), so vrefz sits 12 mV above vref1 and the nulling resistance is a
+       little higher than a plain copy gives.
+     - low
+     - Not fixed in this version: the sink should sit under a cascode finger on vcn like the
+       load replica sinks, which changes the drawn cell.
+     - listed in ``signoff/pending`` (``nulling_sink``)
+
+The reviewer also checked, with its own runs, and found sound: headroom of every signal-path
+device at ss_cold over the output swing (tightest 18 mV above Vdsat), the nulling resistance
+tracking 1/gm2 in both modes (Rz times gm2 from 2.2 to 2.8, so the zero stays in the left half
+plane), no forward-biased nulling wells over full-scale holds and resets, the compensation
+network clearing within the 28 ns reset at ss_cold (0.002 mV left), and the reset switches'
+charge injection showing up as settling and not as static error.
+
 Changes since the review
 ------------------------
 
-The first cut departs from the reviewed plan in the points below. None of them has had an
-independent review yet, so each stands in ``signoff/pending`` under ``review``.
+The first cut departs from the reviewed plan in the points below. Each was part of the review
+of the departures above.
 
 - The second stage is a cascoded common-source stage. With the plan's plain NMOS common-source
   device the measured A0 was 67 to 68 dB at tt, because the short NMOS that lifts the first-stage
@@ -207,7 +281,8 @@ independent review yet, so each stands in ``signoff/pending`` under ``review``.
 - The first-stage reset switches are four times wider than in the first layout of the block. A
   weaker short left a top-plate difference amplified into the next hold (0.24 %FS after an
   overrange conversion), which DR3 did not foresee.
-- Each ladder tap carries 0.75 pF, so the comparators' gate-charge kick on the taps matches the
-  kick on the inputs. Without it every threshold moved about 50 mV towards zero.
+- Each ladder tap carries 0.575 pF, so the comparators' gate-charge kick on the taps matches the
+  kick on the inputs that the stage's own sampling network gives (0.75 pF matched the 1 pF load
+  of the first thresholds bench). Without it every threshold moved about 50 mV towards zero.
 - The PSRR hold is 1.5 us and the tone is taken over its last whole microsecond, which halves
   the 80 runs of that row.

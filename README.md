@@ -20,11 +20,26 @@ phases come from synthesisable SystemVerilog.
  clk (320 MHz), rst_n, lowrate --> sequencer (SystemVerilog) --> phases, DAC drive, code, ready, mode
 ```
 
-The OTA is a telescopic cascode with an NMOS pair into common-source second stages, with Miller
-compensation through a triode nulling device. Its bias comes from replica legs that copy the input
-pair, the cascodes and the second stage at their own current density, so the tail keeps its Vds
-over process and temperature. A differential-pair loop holds the first-stage common mode and a
-resistor-averaged loop holds the output common mode.
+The OTA is a telescopic cascode with an NMOS pair into cascoded common-source second stages, with
+Miller compensation through a triode nulling device. Its bias comes from replica legs that copy
+the input pair, the cascodes and the second stage at their own current density, so the tail keeps
+its Vds over process and temperature. A differential-pair loop holds the first-stage common mode
+and a resistor-averaged loop holds the output common mode. Whenever `p2` is low, long-channel
+transmission gates short the outputs, the first-stage outputs and the first-stage side of the two
+Miller capacitors pairwise, so no differential charge survives into the next conversion.
+
+The amplifier core (`ota`, `cmfb1`, `cmfb2`) is drawn by one Magic Tcl script a cell from the
+kit's device generators, with a common-centroid input pair, each replica leg among the fingers it
+copies and the two Miller capacitors side by side. Every row of the stage simulates the extracted
+core.
+
+| Cell | Area | Extracted wiring |
+|---|---|---|
+| `ota` | 29,539 um2 | 2,612 fF |
+| `cmfb1` | 379 um2 | 45 fF |
+| `cmfb2` | 1,370 um2 | 109 fF |
+
+![ota](doc/layout_ota.png)
 
 ## Results
 
@@ -60,17 +75,19 @@ in `signoff/pending` with their reasons.
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
-| `make check` | everything that CI runs: the logic builds, the reduction tests, the sequencer reset test and `signoff run signoff/mdac.toml` at every corner |
+| `make layout` | draws `ota`, `cmfb1` and `cmfb2` into `build/layout/` |
+| `make check` | everything that CI runs: the logic builds, the layouts, the reduction tests, the sequencer reset test and `signoff run` on every configuration in `signoff/` |
+| `make mismatch` | `stage20` over 16 fixed-seed mismatch samples at typical (`studies/mismatch.toml`), too long for CI |
+| `make crossed` | each block's shortest bench at the crossings of passives against transistors and at ff_hot on 1.08 V (`studies/crossed.toml`), outside CI |
 
-`make check` took 66 minutes on 8 cores, of which the power bench, with the logic as kit-cell
-transistors, takes 50 on one core. `.ci/run` installs what it needs and calls it.
+`.ci/run` installs what it needs, calls `make check` and prints its wall time and CPU time.
 
 ## Ports
 
 | Port | Direction | Level | Note |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for analog and logic |
-| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | |
+| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | run at 0.6 V; +25 mV passed at ff_hot, +-50 mV did not (design review RV1) |
 | `vrefp`, `vrefn`, `vcm` | in | 0.85, 0.35, 0.6 V | |
 | `ibias` | in | 10 uA into the pin | |
 | `clk` | in | 320 MHz at 20 MS/s | 16 slots a conversion, 64 at 5 MS/s |
@@ -79,7 +96,7 @@ transistors, takes 50 on one core. `.ci/run` installs what it needs and calls it
 | `vop`, `von` | out | residue, 0.6 V common mode | valid at the fall of `p2e` |
 | `p2e` | out | end of the next stage's sampling | |
 | `code[2:0]` | out | D + 3, 0 to 6 | registered once a conversion |
-| `ready` | out | low for 64 frames after reset or a mode change | |
+| `ready` | out | low for 64 frames after reset or a mode change | the benches judge conversions from the third after reset on |
 
 ## Timing
 
@@ -94,7 +111,7 @@ phases stretch to 31 slots. The table gives the 20 MS/s frame.
 | capture | middle of slot 7 | decision registered one slot after the strobe |
 | `p2` | slots 8 to 14 | hold; DAC drive is the registered decision |
 | `p2e` | slot 8 to the middle of slot 14 | the residue is read as its fall begins |
-| reset | whenever `p2` is low | outputs and first-stage outputs shorted pairwise |
+| reset | whenever `p2` is low | outputs, first-stage outputs and Miller capacitor nodes shorted pairwise |
 
 These rules hold at every corner:
 
@@ -111,25 +128,32 @@ These rules hold at every corner:
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: leaves `ota`, `cmfb1`, `cmfb2`, `bootstrap`, `comparator`, `ladder`; parents `amp`, `mdac`, `subadc`, `stage` |
+| `layout/` | one Magic Tcl script a drawn cell: `ota`, `cmfb1`, `cmfb2` |
 | `rtl/` | the sequencer |
 | `synth/` | the Yosys script that maps the sequencer to the kit's standard cells |
-| `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` |
-| `tools/` | Tcl reductions of the waveforms, and the gate-netlist converter |
-| `tests/` | tcltest cases of the reductions and the converter, and the sequencer's reset test |
-| `doc/` | design review, design notes, and records of the attempts at missed limits |
+| `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` or `signoff/core.toml`, and their shared fixtures |
+| `signoff/` | the configurations that CI runs, the locked limits and the pending list |
+| `studies/` | configurations of the recorded studies that are too long for CI |
+| `tools/` | Tcl reductions of the waveforms, the gate-netlist converter and the layout picture script |
+| `tests/` | tcltest cases of the reductions and the converter, the sequencer's reset test, and the planted faults (`tests/faults/`) |
+| `doc/` | design review, design notes, records of the attempts at missed limits and of the studies, layout pictures |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, and it is the
-project's sign-off: `signoff run signoff/mdac.toml` runs every bench at its corners and holds each
-figure to the specification's limits, which are locked in `signoff/mdac.limits.toml`. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list.
+project's sign-off. `signoff run signoff/mdac.toml` runs every bench of the stage at its corners
+and holds each figure to the specification's limits, which are locked in
+`signoff/mdac.limits.toml`, and to the design's own rows on the loops. `signoff run
+signoff/core.toml` checks the drawn cells (DRC in the kit's deck, LVS, extraction) and one row on
+each cell alone. Each configuration also plants its faults from `tests/faults/`. The last line of
+each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list, `signoff/pending`.
 
 ## Packages
 
 - From Debian: `tcl` and `tcllib` (tcltest for the reduction tests) and `make`, installed by `.ci/run`.
-- On the machine image: ngspice 45 with its d_cosim bridge to Icarus Verilog 13, Yosys, `signoff`
-  and the IHP SG13G2 kit under `$PDK_ROOT`.
+- On the machine image: ngspice 45 with its d_cosim bridge to Icarus Verilog 13, Yosys, Magic,
+  Netgen and KLayout (the layout scripts and signoff's DRC and LVS), `$PYTHON_EXE` with the
+  `klayout` module (the layout pictures), `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Every package that the specification names was served.

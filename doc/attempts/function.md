@@ -21,3 +21,19 @@ that are not separated yet:
   1 to 8 mV whose sign is opposite to the input's.
 - At ff_hot only the first conversion after reset is off (30 mV); the rest are within 0.07 %FS.
 - At ss_hot the full-scale steps miss by 0.39 %FS, where A0 is 78 dB.
+
+| # | Change | tt | Other corners |
+|---|---|---|---|
+| 6 | Cc nodes reset (mp to mn), operating point in the reset state with no nodeset | 0.0109 / 0.0019 | ss_cold 0.144 / 0.125 (1.27 mV left at the p1e fall), ss_hot 1.66 / 0.039 and ff_hot 2.26 / 0.069 in the first conversions after reset, ff_cold 0.0121 / 0.0120 |
+| 7 | Output short at 0.55 kohm (32 and 64 um, L = 1 um); the first two conversions after reset are warm-up, printed and not judged | 0.0097 / 0.0031 | ss_cold 0.0087 / 0.0067, ss_hot 0.029 / 0.029, ff_cold 0.0106 / 0.0105, ff_hot 0.070 / 0.070 |
+| 8 | Seven nulling fingers; raw time points at a 50 ps print step; residue read at 98 % of the p2e fall instead of 90 % | 0.025 / 0.025 | ss_cold 0.024 / 0.024, ss_hot 0.049 / 0.049, ff_cold 0.016 / 0.016, ff_hot 0.094 / 0.094 |
+| 9 | Drawn core: ota, cmfb1 and cmfb2 extracted | 0.045 / 0.045 | ff_cold 0.042 / 0.042, ff_hot 0.115 / 0.115 (ss_cold and ss_hot in the CI run) |
+
+Attempts 6 and 7 were read at 90 % of the p2e fall, which the design review of the departures
+(RV3) showed to be inside the next stage's kick, so their figures read low by up to 0.03 %FS at
+ff_hot. Attempt 8 is the schematic read at 98 %. With the core drawn, every corner but ff_hot
+meets, and the errors at tt carry a differential offset of about +0.2 mV at the output (each
+residue reads 0.02 %FS high whatever its sign), which the schematic does not have. At ff_hot the
+full-scale steps miss by 0.115 %FS: a gain error of 0.09 %FS, the static error of A0 = 71.6 dB
+with beta near 0.165, plus the same offset. The A0 attempts are in `doc/attempts/a0.md`; without
+a higher A0 at ff_hot this row stays open.

@@ -4,6 +4,8 @@
 
 The amplifier is a telescopic cascode first stage (NMOS pair, NMOS and PMOS cascodes, PMOS loads) driving cascoded NMOS common-source second stages with PMOS loads. Each side has a 1.0 pF Miller capacitor in series with a triode PMOS nulling device on the first-stage side. `amp` joins three leaves: `ota`, `cmfb1` and `cmfb2`. The file `spice/amp.spice` also holds `amp_core`, which brings the two loop-control nets out in pairs so that the loops testbench can open them. `amp` is `amp_core` with each pair tied.
 
+Whenever `rst` is high (p2 low) three long-channel transmission gates short the first-stage outputs (xp to xn), the first-stage side of the two Miller capacitors (mp to mn) and, in `mdac`, the outputs, so neither Cf nor Cc carries a differential charge into the next hold. The nulling devices have seven fingers of the replica's size, so the nulling resistance is a seventh of the replica finger's.
+
 The second stage sets the first-stage output level. Each side is a short common-source NMOS (20 fingers of 1 um at L = 0.13 um, 10 uA a finger) under an NMOS cascode (20 fingers of 5 um at L = 0.5 um) whose gate `vcn2` holds the common-source drains near 0.17 V at 20 MS/s. The loads are PMOS at 200 uA a side. Half of each load is fixed at L = 1 um for output resistance, the other half is controlled by cm2 at L = 0.5 um, because the controlled half at L = 1 um put 4 pF on cm2 and cost the loop its margin. `vref1` is 0.58 V at tt, 0.65 V at ss_cold and 0.49 V at ff_hot. The NMOS stack under it is 0.16 V for the tail, 0.2 V for the pair and 0.22 V for the first-stage cascode at tt.
 
 The cascode in the second stage is a change to the planned architecture, which has a plain common-source second stage. We added it because that stage gave only 24 to 26 dB. NMOS gm/gds in this kit is 6 to 12 for a short device at the 0.15 to 0.3 V of Vds the stage allows and at most about 25 at L = 1 um, so A0 could not reach the specification's 81.7 dB with the common-source stage whatever the sizing. With the cascode the second stage gives 37 dB at tt and A0 rose from 68.4 to 83.1 dB (`loops`, tt, lowrate 0). The short device runs at a lower density than the old L = 0.3 um one for the same `vref1`, so gm2 is higher and pm_dm rose as well. It still needs the review that an architecture change gets.
@@ -48,11 +50,33 @@ Each load is split into a fixed part on its replica bias and a controlled part o
 
 ## Loop measurement
 
-Every loop is opened at its join with a series voltage probe and a shunt current probe and combined by Middlebrook's formula. The differential current probe injects in antiphase on the two top plates. The first cut injected both in phase, which measured a common-mode quantity and gave the wrong crossover.
+The amplifier benches (`loops`, `noise`, `amp_step`, `cm_step`) build the hold network from the
+stage's own `mdac` subcircuit, with its switches, drivers and reset (`bench/amp_fixture.inc`), and
+the next stage's switched 0.5 pF (`bench/next_stage.inc`). The AC and noise decks take their DC
+path from a 1e9 H inductor from each top plate to `vcmin`.
 
-The output common mode reaches the pair through Cf and the floating top plates, and the tail turns it into a common-mode current in the first stage. With cm1 opened this local loop is positive and its gain is above one (at tt, lowrate 0, a load-gate injection of -0.08 V moves `xp` by -1.42 V, the outputs by +2.3 V, the top plates by +0.43 V and the tail by +0.33 V). The cm1 return ratio therefore starts near 180 degrees, and the open-loop system has one right-half-plane pole. Such a loop is stable when T encircles -1 once, which the return ratio does when it rotates from 180 degrees towards 270 degrees before it falls through 0 dB. The bench takes every margin as the angle between T and -1 at the first 0 dB crossing, which equals the usual phase margin for a loop that starts near 0 degrees, and prints it only when the loop starts above 0 dB and a crossing was found. Note that such a loop also has a lower gain margin, equal to its low-frequency gain.
+Every loop is opened at its join with a series voltage probe and a shunt current probe and
+combined by Middlebrook's formula. The differential current probe injects in antiphase on the two
+top plates.
 
-For the same reason the common-mode margins grow with the loop gain above a few MHz. In cmfb2 the feedforward capacitors and the sense gate form a divider above the averaging pole, so the sense devices are short rather than the capacitors large. Larger capacitors load the outputs in differential mode and cost pm_dm (66.7 degrees at tt with 384 fF).
+The output common mode reaches the pair through Cf and the floating top plates, and the tail
+turns it into a common-mode current in the first stage. With either common-mode loop opened this
+local path is positive and stronger than one, so both common-mode return ratios start near
+180 degrees and the opened system has one right-half-plane pole. Such a loop is stable only if T
+encircles -1 once counter-clockwise, that is if its phase rises from 180 towards 270 degrees
+before the 0 dB crossing. `loops` therefore takes each margin from the nominal start (the multiple
+of 180 degrees nearest the 1 kHz phase): for a loop that starts near 180 degrees the margin is the
+phase rise at the crossing, for one near 0 degrees it is 180 degrees plus the phase there. A loop
+that turns the wrong way reads a negative margin. The low-frequency return ratio of such a loop is
+also its lower gain margin, so it is a row of its own (at least 10 dB).
+
+In reset the top plates sit on `vcmin`, the local path is gone and both common-mode return ratios
+start near 0 degrees (`pm_cm1_reset`, `pm_cm2_reset`). `cm_step` closes every loop and kicks the
+output common mode by about 40 mV through 50 fF from each output, once in reset and once in the
+hold, and judges the swing past the final level.
+
+The large-signal A0 is the output swing of 1 V differential (0.25 V a side) over the input step
+that produces it, from a DC sweep of one input with the loop open at DC.
 
 ## Results
 
@@ -120,19 +144,17 @@ The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second 
 - **DIBL offset in the loop pairs.** With the replicas right, the first-stage outputs sat 17 to 31 mV below `vref1`, because the sense devices on xp and xn drained into vdd while their partners drained into the control diode. A dummy diode now matches their Vds, in cmfb1 and cmfb2.
 - **Control diode at the wrong Vsd.** The cm1 diode fingers ran at 0.5 V of Vsd against 0.24 V on the loads they control, which left a 17 mV offset at 20 MS/s. The diode and the `vpl1` replica are now cascoded on `vcp`. The diode moved into `ota`, because `vcp` must stay an internal net of that leaf.
 
+- **Compensation nodes not reset.** The reset shorted the outputs and the first-stage outputs, but the first-stage side of each Cc reached them only through the nulling device, so at ss_cold up to 24 mV was left at the next sampling instant. A long-channel transmission gate (XMcn, XMcp) now shorts mp to mn whenever `rst` is high.
+- **Output short too weak at ss_cold.** With the Cc nodes reset, `amp_step` at ss_cold still left 1.36 mV between the outputs at the p1e fall and missed by 0.12 %FS. The 8 um devices at L = 0.5 um gave 3.2 kohm (NMOS) and 6.9 kohm (PMOS) at ss_cold, which a DC bench of the devices alone showed. The short is now 32 um and 64 um at L = 1 um, whose lower threshold gives 0.55 kohm together, the rst and rstb drivers are four times wider, and 0.002 mV is left (`amp_step`, ss_cold, 0.015 %FS).
+- **Margin lost on the stage's own network.** With the hold network built from `mdac` itself, pm_dm at ff_hot, 20 MS/s, fell from 67.9 to 55.9 degrees. The wider output short costs 0.7 degrees of that, the Cc reset none. Seven nulling fingers instead of ten raise the nulling resistance by 1.4 times and give 63.3 degrees at ff_hot with the crossover at 119 MHz. Five fingers gave 58.4 degrees and a crossover of 168 MHz.
+- **Margin read against a skewed start.** The first signed margin was taken against the phase at 1 kHz. The inductor DC path still turns that phase by up to 11 degrees at ff_hot, and an `rshunt` of 1e12 ohm moved it by 5 degrees more, which moved pm_dm by the same amount. The margin is now taken against the nominal start, 0 or 180 degrees.
+- **Amplifier step read inside the next stage's kick.** `amp_step` read 0.042 %FS at tt against 0.0031 for the same steps in `stage20`. Both were read at 90 % of the p2e fall, where the next stage's gate edge had started to feed through. Read at 98 %, `amp_step` gives 0.014 %FS at tt.
+
 ## Open problems
 
-- **A0 at the hot corners.** A0 is 83 to 86 dB at tt and the cold corners at lowrate 0, but 78.0 dB at ss_hot and 72.0 dB at ff_hot (73.6 dB before the replica fix, when the first-stage outputs sat above `vref1`). At ff_hot `vref1` falls to 0.49 V and the first-stage NMOS stack runs out of Vds, so the first stage, not the second, sets the figure. static_pct was 0.072 %FS at ff_hot before the replica fix and was not rerun. A gain-boosted or regulated first-stage NMOS cascode would lift the first stage by more than 20 dB, but needs its own review and a boost bandwidth above the loop crossover.
-- **Memory at the slow corners.** Before the replica fix the negative step missed at ss_cold (0.203 %FS against 0.021 for the positive one) and at ss_hot (0.115 against 0.049), with the output common mode at 0.68 V at ss_cold. It is now 0.61 V there, but `amp_step` was not rerun at these corners.
-- **Step error at tt.** settle_pct at tt, lowrate 0 is 0.025 %FS against 0.023 before the replica fix, and A0 83.0 dB against 83.1 dB. The output common mode moved from 0.604 to 0.592 V.
+- **A0 at the hot corners.** The large-signal A0 is 82.5 dB at tt but 76.8 dB at ss_hot and 71.6 dB at ff_hot (`loops`, 20 MS/s, schematic), against the 81.7 dB of the static budget. At ff_hot `vref1` falls to 0.49 V and the tail, the pair and the NMOS cascode all sit at the edge of triode. Three attempts are recorded in `doc/attempts/a0.md`. A gain-boosted (regulated) first-stage NMOS cascode would lift the first stage by more than 20 dB without more headroom, but it is a change of the architecture and needs its own review.
+- **Input common mode.** An input common mode 50 mV away from 0.6 V collapses the output common mode at ff_hot (RV1 in `doc/design_review.rst`). The tail needs Vds margin there and cmfb1 and cmfb2 more range.
+- **Recovery from a large common-mode kick.** After reset at the hot corners the first sampling phase kicks vcmin by up to 0.17 V, and at 5 MS/s the output common mode then swings from rail to rail for about 400 ns (RV2). The small-signal loops are sound (`cm_step` rings by less than 10 %), but vcmin is restored by its 10 uA replica leg alone (2.5 uA at 5 MS/s) against about 5.5 pF.
+- **Nulling sink.** XMNz is out of saturation at ss_cold and ff_hot (RV5); it needs a cascode finger on vcn like the load replica sinks.
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
-- **Noise.** The noise bench gives 540 uV at ff_hot against 550, up from 484 uV.
-- **Supply.** 1.47 mA at 20 MS/s and 0.47 mA at 5 MS/s (tt).
-
-## Whole-stage figures of this version
-
-The `.ci/run` on commit 51d64d4 ran this version through every row (README, Results): `loops`
-met pm_dm, pm_cm1 and pm_cm2 at every corner in both modes (worst 59.2 degrees, pm_cm2 at ff_hot,
-5 MS/s), `noise` gave 502, 470 and 541 uV at tt, ss_hot and ff_hot, `startup` at most 1.92 us and
-`psrr` at least 57.3 dB. The rows that miss (function, residue_20, residue_5) are described in
-doc/attempts/function.md and doc/notes/stage.md.
+- **Noise.** With the stage's own switches the noise bench gives 482 uV at tt and 520 uV at ff_hot against 550. About 45 % comes from the first-stage PMOS loads, 24 % from the pair and 17 % from the reference switches.

@@ -19,6 +19,8 @@ the project root with the kit's magicrc. The script:
   ring;
 - draws the wires itself and labels every port on metal2 in the top cell, plus the inner net
   `dump` for the benches;
+- takes its drawing primitives (rectangles, vias, pins, buses, gate straps, finger positions)
+  from `layout/drawing.tcl`, which `cmfb1` and `cmfb2` share;
 - runs its body inside `catch`, so a Tcl error ends Magic with exit 1, and writes the GDS as its
   last step.
 
@@ -218,11 +220,13 @@ ff_hot, so the first-stage outputs are the node to watch.
 
 ### Open items
 
-- The wire loads XWxp, XWxn, XWvcmin and XWnsink must leave `spice/ota.spice`, because the
-  extraction now carries 145 fF on xp and xn, 80 fF on vcmin and 69 fF on nsink.
 - `ota_a0` misses at ss_hot (78.0 dB) and ff_hot (72.0 dB), as on the schematic.
-- The loop margins need a run of `loops` with all three cells extracted.
-- Transients on the extracted `ota` can stop at the floating resistor-body nodes.
+- The extraction puts 145 fF of wiring on each of xp and xn. With all three cells extracted,
+  `stage20` at tt reads 0.045 %FS against 0.025 on the schematic, and about half of that is a
+  differential offset of 0.2 mV at the output that the schematic does not have, so the two
+  halves of the first stage are not yet as equal in the layout as the pair centroids are.
+- Transients on the extracted `ota` stopped at the floating resistor-body nodes until
+  `signoff/mdac.toml` set `rshunt = 1e12`.
 - The widest row is 56 um with its ties, in a cell 117.5 um wide, so the capacitor column and
   the space beside the narrower rows take much of the area. No wire resistance is extracted,
   and no row samples mismatch.

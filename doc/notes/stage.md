@@ -24,23 +24,71 @@ sources.
 
 ## Open points
 
-- The `thresholds` bench loads each input with 1 pF behind 50 ohm, and the ladder's tap
-  capacitors balance the comparators' kick against that load. In the stage the top plates are
-  open when the comparators fire, so the inputs carry much less than 1 pF. With 0.35 pF per side
-  the outer thresholds moved 14 mV outwards (tt, no mismatch, a copy of the `thresholds` deck),
-  which still leaves the worst sample (17.5 mV) inside 40 mV, but the bench does not yet load the
-  inputs with the real sampling network.
 - The bootstrapped switches see up to 1.52 V between two terminals for tens of picoseconds at the
   `p1` fall (`mdac_switch`, every corner), above vdd though below the kit's 1.65 V rating.
-- **Second operating point in reset.** With the stage in reset, the DC solution at the slow and
-  hot corners can put the outputs near 0.03 to 0.15 V, while a 1 us supply ramp reaches the right
-  one (output common mode 0.59 to 0.62 V) at every corner and in both modes (`startup`). A
-  `.nodeset` of the outputs at 0.6 V steers the stage benches to the right solution at ss_hot; at
-  ss_cold it does not, and the first conversions there start from the low state.
-- **Common-mode loops in reset at 5 MS/s.** At ff_hot with `lowrate` high the output common mode
-  swings between 0.03 and 1.3 V through reset and the first holds (`stage5`). The `loops` bench
-  opens the loops with the hold-phase loads only, where both margins are 59 degrees or more, so
-  it does not see this. The loops need a check in the reset configuration (outputs and
-  first-stage outputs shorted, top plates on `vcmin`).
-- **Slow corner accuracy.** At ss_cold the residues settle to static errors of 1 to 8 mV whose
-  sign is opposite to the input's, far more than A0 of 84 dB explains. The cause is not found yet.
+
+## Short benches
+
+The `power`, `startup` and `psrr` benches now simulate only what their figures depend on.
+
+- `power` has two circuits in one deck, chosen by the parameter `part`. The stage with the sequencer in cosimulation gives the analog power, in one run that starts at 5 MS/s and drops `lowrate` at 100 ns, so the first frame is measured at 5 MS/s and a frame four frames after the switch at 20 MS/s. The mapped sequencer alone, as kit-cell transistors, then runs with the same clock, reset and `lowrate`, with the decisions of the 0.1 V input at the times the comparators gave them, and with copies of the first gates of the stage on each output. Each figure is the sum of the two parts.
+- `startup` holds the phases and DAC drives at their reset levels from sources, with no sequencer and no clock. Every source comes up with the supply.
+- `psrr` holds the phases from sources as before, with `mdac` and `amp` only. At tt without mismatch it gave 89.44 dB against 89.46 dB for the whole stage.
+
+| Bench | tt figure | CPU at tt |
+|---|---|---|
+| power | 2.271 mW at 20 MS/s (1.864 analog, 0.407 logic), 0.989 mW at 5 MS/s (0.613 analog, 0.376 logic) | 16.9 min |
+| startup | 1.01 us at 20 MS/s, 1.57 us at 5 MS/s | about 40 s a run |
+| psrr | 55.9 dB, worst of 16 samples | about 14 s a sample |
+
+The startup and psrr figures in this table are from the schematic amplifier. The power run used the drawn amplifier.
+
+### Design failures
+
+- **Logic as transistors, alone.** The 50 minutes of the old `power` came from the mapped netlist itself, not from the stage. Alone it has some 2,600 PSP devices and took 3.7 s of CPU a nanosecond at reltol 1e-4 (tt, loaded machine), so one 5 MS/s frame costs minutes whatever runs beside it. Fix: the logic is read over one frame of each mode, in one run of 262.5 ns at reltol 3e-4, which moved its power by 0.3 % against 1e-4 with 20 ps steps. At reltol 1e-3 it moved by 3 %. The bench still takes about 17 minutes.
+- **Decisions from a file.** A `filesource` carrying the recorded decisions is an XSPICE device, and ngspice then lowers trtol to 1 for the whole run, which doubled the logic run's time points. Fix: the decisions are the known code of the constant input, as PWL sources at the measured times.
+- **Cosimulation after a reset.** After `alterparam` and `reset` the `d_cosim` sequencer never strobed again, and the stage sat in reset with the 20 MS/s bias (1.27 mW read as the 5 MS/s analog power). Fix: one stage run for both modes, with `lowrate` changed while the run is paused.
+- **Start-up operating point.** With the inputs and the next stage's common mode at 0.6 V on an unpowered stage, the operating point at ss_cold had no solution and ngspice fell back to a transient one. Fix: every source ramps with the supply.
+
+## Reset state and the first conversions
+
+Every transient bench starts from the reset state: `p1e` high, the top plates on `vcmin`, the
+outputs, first-stage outputs and Miller nodes shorted, and no `.nodeset`. A `dac_bridge` gives
+0 V at the operating point whatever its `out_undef`, so `bench/sequencer_rtl.inc` holds p1e,
+p2e_b and mode at their reset levels from a bench source (`reset_state`) until half the reset
+time has passed, by which time the logic drives the same levels itself. The stage benches print
+the operating point: the top plates equal `vcmin` and the outputs sit at 0.59 to 0.61 V at every
+corner, and the "second DC solution in reset" of the first cut is gone with the undefined start.
+
+In the reset state the bottom plates float: p1, p2 and every DAC drive are low. At the hot
+corners they leak to about 1 V (0.97 V at ss_hot, 1.02 V at ff_hot), and the first sampling phase
+pulls them to the input, which kicks the top plates and `vcmin` by up to 0.17 V. `vcmin` is
+restored only by its replica leg (10 uA, 2.5 uA at 5 MS/s, against about 5.5 pF), and the output
+common mode swings to a rail and back: 0.09 to 0.97 V over 150 ns at ss_hot, 20 MS/s, and from
+rail to rail for about 400 ns at ff_hot, 5 MS/s. The first two conversions after reset are
+therefore warm-up conversions in `stage20`, `stage5` and `amp_step` (role 3, printed, not judged),
+as `ready` stays low for 64 frames anyway. At the cold corners and tt the first conversion is
+within 0.01 %FS. Holding the bottom plates in reset is left for the next version.
+
+## Failures met in the reset and read-out
+
+- **Slow corner accuracy.** The static errors of 1 to 8 mV against the input's sign at ss_cold
+  were the difference left on the Miller nodes and the outputs after the reset (design review
+  FC1), which the next conversion carried. The Miller nodes are now shorted too.
+- **Output short too weak.** After the Miller nodes were reset, `stage20` at ss_cold still read
+  0.144 %FS with 1.27 mV left between the outputs at the p1e fall. The output short (8 um at
+  L = 0.5 um) was 2.2 kohm at ss_cold. At 32 and 64 um with L = 1 um it is 0.55 kohm, and ss_cold
+  reads 0.0087 %FS on the schematic with 0.0016 mV left.
+- **Print step in the reduction.** With `linearize` the waveform was resampled at the print step
+  and the p2e edge was read between grid points. A 50 ps step moved conversions by up to
+  0.012 %FS against a 20 ps one. The stage benches now write the simulator's own time points, and
+  a 50 ps step then moves no conversion by more than 0.002 %FS at tt while taking a third less
+  CPU time.
+- **Residue read inside the next stage's kick.** The reduction read the residue at 90 % of the
+  p2e fall, where a tenth of the next stage's gate edge has already fed through (design review
+  RV3). It now reads at 98 %. The schematic's worst conversion at ff_hot went from 0.070 to
+  0.094 %FS, which is the static error of A0 = 71.6 dB that the old reading had partly hidden.
+- **Extracted resistor bodies.** The extraction leaves each rppd body as a node reached only by
+  capacitors and a 1e15 ohm resistor, and the transient of `loops` at ff_hot, 5 MS/s, stopped with
+  "timestep too small". `rshunt = 1e12` in `signoff/mdac.toml` gives every node a path to ground;
+  a held top plate loses less than 0.1 uV through it in a hold.
