@@ -1,15 +1,17 @@
 * REFERENCES AND BIAS
 * The deck supplies vdd, the phases p1, p1e, p2, p2e and p2e_b, and the DAC drives dacp0..7 and
 * dacn0..7.
+* The pins' 50 pF are the bench's own decoupling, as in the stage fixture. Drawn as 50 pF of
+* cap_cmim they stopped the loops transient at its first step with "timestep too small" at vrefp.
 vrefp_source refp_source 0 0.85
 rrefp refp_source vrefp 20
-XCrefp vrefp 0 cap_cmim w=182.6u l=182.6u $ 50 pF at the pin
+crefp vrefp 0 50p
 vrefn_source refn_source 0 0.35
 rrefn refn_source vrefn 20
-XCrefn vrefn 0 cap_cmim w=182.6u l=182.6u
+crefn vrefn 0 50p
 vcm_source cm_source 0 0.6
 rcm cm_source vcm 20
-XCcm vcm 0 cap_cmim w=182.6u l=182.6u
+ccm vcm 0 50p
 ibias_source 0 ibias 10u
 ribias ibias 0 10meg
 vlowrate_source lowrate_source 0 {lowrate*vdd}

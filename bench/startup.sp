@@ -3,9 +3,9 @@ startup: power-up with the phases at their reset levels, in the mode that lowrat
 .param lowrate=0
 
 * SUPPLY RAMP
-* Every source comes up with the supply, inputs included. With the inputs already at 0.6 V on
-* an unpowered stage the operating point had no solution at ss_cold, and ngspice fell back to a
-* transient one.
+* The references, vcm, the inputs and every logic level come up with the supply. With the inputs
+* already at 0.6 V on an unpowered stage the operating point had no solution at ss_cold, and
+* ngspice fell back to a transient one.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vramp ramp 0 pwl(0 0 1u 1)
 vlogic_high logic_high 0 pwl(0 0 1u {vdd})

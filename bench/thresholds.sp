@@ -3,6 +3,12 @@ subadc trip points through the stage's input network, by bisection, one conversi
 .include ../spice/mdac.spice
 .include ../spice/subadc.spice
 
+* SHUNT
+* With 1e12 ohm from every node, three of 36 mismatch samples stopped with a timestep too small
+* at the start of a strobe edge; with 1e15 ohm all three ran through to the figures that every
+* other remedy gave.
+.option rshunt=1e15
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 Vrp refp 0 0.85
@@ -27,10 +33,8 @@ Rsn srcn vinn 50
 * input is applied, so a frame has two events to simulate.
 Vp1 p1 0 {vdd}
 Vp2 p2 0 0
-* The strobe and p1e end 0.1 ns before the frame does. With their last corner on the frame's
-* end, where the run pauses, two mismatch samples stopped with a timestep too small.
-Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.4275n 50n)
-Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.4275n 50n)
+Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.6075n 50n)
+Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.6075n 50n)
 Vdac dac 0 0
 
 * INPUT NETWORK

@@ -43,32 +43,51 @@ core.
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) in one run of `signoff run
-signoff/mdac.toml` by `.ci/run` on a clean clone of commit 51d64d4, from the bench named in its
-row. Worst means the worst of the corners (and mismatch samples) that the row runs.
+The design of commit 8218ef6 was run through `.ci/run` on a clean clone, on a machine that other
+simulations loaded at the same time. That run finished `signoff/core.toml` and
+`signoff/crossed.toml` and, in `signoff/mdac.toml`, `stage20` at ff_hot, `stage5` at tt, ss_cold
+and ss_hot, every `loops` run and six `startup` runs. Four `stage20` runs and two `stage5` runs
+stopped at signoff's 30-minute limit for one run under that load, and the run was stopped before
+`psrr`, `noise`, `thresholds`, `power` and the planted fault. The benches now have `minutes = 45`.
+The four `stage20` corners were then rerun alone with `signoff sim` on the same design
+(named `sim` below). Figures from earlier versions are marked with their run; they are not
+figures of this version. Every `mdac` figure below is on the extracted core.
 
-| Row | Limit | Result | Where | Bench | Status |
+| Row | Limit | Result | Where | Run | Status |
 |---|---|---|---|---|---|
-| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.0117 %FS | tt | stage20 | met |
-| Stage transfer, every corner (function) | 0.1 %FS | 3.00 %FS | ff_hot, first conversion after reset (ss_cold 2.51, ss_hot 0.688, ff_cold 0.0129, tt 0.0117) | stage20 | missed |
-| Full-scale residue, 20 MS/s (residue_20) | 0.1 %FS | 1.32 %FS | ss_cold (tt 0.0011, ff_cold 0.0128, ff_hot 0.066, ss_hot 0.387) | stage20 | missed |
-| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 36.8 %FS | ff_hot (tt 0.011, others 0.020 or less) | stage5 | missed |
-| Differential loop margin (pm_dm), both modes | 55 deg | 67.9 deg | ff_hot, 20 MS/s | loops | met |
-| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 64.3 deg | ff_hot, 20 MS/s | loops | met |
-| Output common-mode margin (pm_cm2), both modes | 55 deg | 59.2 deg | ff_hot, 5 MS/s | loops | met |
-| Start-up to within 5 mV, both modes | 5 us | 1.92 us | ss_cold, 5 MS/s | startup | met |
-| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 57.3 dB | ss_hot | psrr | met |
-| Hold-phase output noise at 100 C, an estimate from .noise | 550 uV | 541 uV | ff_hot (tt 502, ss_hot 470) | noise | met |
-| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.5 mV | tt | thresholds | met |
-| Power at 20 MS/s, logic included | 8 mW | 2.27 mW | tt | power | met |
-| Power at 5 MS/s, logic included | 2.5 mW | 0.985 mW | tt | power | met |
+| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | STAGE20_TT | tt | sim | STAGE20_TT_STATUS |
+| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (STAGE20_OTHERS) | CI, sim | missed at ff_hot |
+| Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI, sim | missed at ff_hot |
+| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.044 %FS | ss_hot (tt 0.036, ss_cold 0.029); ff_cold and ff_hot not finished | CI | met where run |
+| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | CI | met; the transient check of the hold levels stopped at tt and ss_hot (see below) |
+| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | CI | met, same note |
+| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | CI | met, same note |
+| Start-up to within 5 mV, both modes | 5 us | 1.94 us | ss_cold, 5 MS/s (six of ten runs) | CI | met where run |
+| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 55.0 dB | ss_hot | schematic amplifier, earlier version of this round | not run on this version |
+| Hold-phase output noise at 100 C, an estimate | 550 uV | 520 uV | ff_hot (tt 482) | schematic, ten nulling fingers | not run on this version |
+| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.3 mV | tt, sample 2 (of the samples run) | bench of this version, amplifier nodes from sources | not run in full on this version |
+| Power at 20 MS/s, logic included | 8 mW | 2.27 mW | tt | drawn amplifier, earlier version of this round | not run on this version |
+| Power at 5 MS/s, logic included | 2.5 mW | 0.989 mW | tt | same | not run on this version |
 
-The static gain of the amplifier from the same run (`loops`, a0_db) is 83.0 dB at tt and 72.0 dB
-at ff_hot, against the 81.7 dB that the budget asks at the worst corner. The model, its agreement
-with the transistors, the logic bench and the flow are not built yet.
+The design's own rows: the common-mode return ratios at 1 kHz are at least 12.7 dB (ss_hot,
+5 MS/s), the reset-configuration margins at least 81.2 degrees, and the large-signal A0 from
+`loops` is 82.5 dB at tt, 76.8 dB at ss_hot and 71.6 dB at ff_hot against the 81.7 dB of the
+static budget (CI). `cm_step` rang by at most 9.4 % in the hold and 1.9 % in reset on the
+schematic (an earlier run of this round). In the CI run the hold-level transient of `loops`
+stopped with "timestep too small" at vrefp at tt and ss_hot, where the pins' 50 pF were drawn as
+cap_cmim and signoff/mdac.toml set rshunt = 1e12; those runs printed their AC figures. The
+pins' capacitors are now ideal bench capacitors as in the stage fixture and rshunt is gone, with
+which the tt run went through its transient (`signoff sim`, tt, 20 MS/s, op_delta_mv 3.3).
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed
-in `signoff/pending` with their reasons.
+The core (`signoff/core.toml`, CI): DRC clean and LVS matched for the three cells, the offsets of
+both common-mode loops within 0.002 mV, and A0 of the extracted `ota` 83.0 dB at tt but 78.0 dB at
+ss_hot and 72.0 dB at ff_hot against 81.7 dB. The planted layout slip (a cmfb1 finger pair
+swapped) is caught by LVS. The planted cascode-shift slip drops `ota_a0` by about 17 dB, but that
+row already misses at the hot corners, so signoff counts no catch there; the same slip pushed
+`stage20` at tt to 0.33 %FS (a `signoff run --only faults` before this version's last changes).
+
+Every row that is not met, and every part that is not built, is in `signoff/pending` with its
+reason. The crossed corners are in `doc/records/crossed.md`.
 
 ## Use
 

@@ -225,8 +225,9 @@ ff_hot, so the first-stage outputs are the node to watch.
   `stage20` at tt reads 0.045 %FS against 0.025 on the schematic, and about half of that is a
   differential offset of 0.2 mV at the output that the schematic does not have, so the two
   halves of the first stage are not yet as equal in the layout as the pair centroids are.
-- Transients on the extracted `ota` stopped at the floating resistor-body nodes until
-  `signoff/mdac.toml` set `rshunt = 1e12`.
+- Transients of `loops` on the extracted core stopped with "timestep too small" at vrefp. The
+  cause was the pins' decoupling drawn as cap_cmim in the bench fixture, not the extraction's
+  floating resistor-body nodes (see `doc/notes/stage.md`).
 - The widest row is 56 um with its ties, in a cell 117.5 um wide, so the capacitor column and
   the space beside the narrower rows take much of the area. No wire resistance is extracted,
   and no row samples mismatch.

@@ -32,23 +32,23 @@ sources.
 The `power`, `startup` and `psrr` benches now simulate only what their figures depend on.
 
 - `power` has two circuits in one deck, chosen by the parameter `part`. The stage with the sequencer in cosimulation gives the analog power, in one run that starts at 5 MS/s and drops `lowrate` at 100 ns, so the first frame is measured at 5 MS/s and a frame four frames after the switch at 20 MS/s. The mapped sequencer alone, as kit-cell transistors, then runs with the same clock, reset and `lowrate`, with the decisions of the 0.1 V input at the times the comparators gave them, and with copies of the first gates of the stage on each output. Each figure is the sum of the two parts.
-- `startup` holds the phases and DAC drives at their reset levels from sources, with no sequencer and no clock. Every source comes up with the supply.
+- `startup` holds the phases and DAC drives at their reset levels from sources, with no sequencer and no clock. The references, `vcm`, the inputs and every logic level come up with the supply.
 - `psrr` holds the phases from sources as before, with `mdac` and `amp` only. At tt without mismatch it gave 89.44 dB against 89.46 dB for the whole stage.
 
-| Bench | tt figure | CPU at tt |
-|---|---|---|
-| power | 2.271 mW at 20 MS/s (1.864 analog, 0.407 logic), 0.989 mW at 5 MS/s (0.613 analog, 0.376 logic) | 16.9 min |
-| startup | 1.01 us at 20 MS/s, 1.57 us at 5 MS/s | about 40 s a run |
-| psrr | 55.9 dB, worst of 16 samples | about 14 s a sample |
+Figures with the drawn amplifier, from one run at each row's corners:
 
-The startup and psrr figures in this table are from the schematic amplifier. The power run used the drawn amplifier.
+| Bench | Figure | CPU |
+|---|---|---|
+| power (tt) | 2.271 mW at 20 MS/s (1.864 analog, 0.407 logic), 0.989 mW at 5 MS/s (0.613 analog, 0.376 logic) | 16.9 min |
+| startup, 10 runs | 1.94 us worst (ss_cold, 5 MS/s), 1.01 and 1.58 us at tt | 12.2 min, about 73 s a run |
+| psrr, 80 samples | 55.0 dB worst (ss_hot), 58.8 at tt, 57.7 at ss_cold, 59.2 at ff_cold, 55.6 at ff_hot | 61.3 min, about 46 s a sample |
 
 ### Design failures
 
 - **Logic as transistors, alone.** The 50 minutes of the old `power` came from the mapped netlist itself, not from the stage. Alone it has some 2,600 PSP devices and took 3.7 s of CPU a nanosecond at reltol 1e-4 (tt, loaded machine), so one 5 MS/s frame costs minutes whatever runs beside it. Fix: the logic is read over one frame of each mode, in one run of 262.5 ns at reltol 3e-4, which moved its power by 0.3 % against 1e-4 with 20 ps steps. At reltol 1e-3 it moved by 3 %. The bench still takes about 17 minutes.
 - **Decisions from a file.** A `filesource` carrying the recorded decisions is an XSPICE device, and ngspice then lowers trtol to 1 for the whole run, which doubled the logic run's time points. Fix: the decisions are the known code of the constant input, as PWL sources at the measured times.
 - **Cosimulation after a reset.** After `alterparam` and `reset` the `d_cosim` sequencer never strobed again, and the stage sat in reset with the 20 MS/s bias (1.27 mW read as the 5 MS/s analog power). Fix: one stage run for both modes, with `lowrate` changed while the run is paused.
-- **Start-up operating point.** With the inputs and the next stage's common mode at 0.6 V on an unpowered stage, the operating point at ss_cold had no solution and ngspice fell back to a transient one. Fix: every source ramps with the supply.
+- **Start-up operating point.** With the inputs and the next stage's common mode at 0.6 V on an unpowered stage, the operating point at ss_cold had no solution and ngspice fell back to a transient one. Fix: the inputs and that common mode ramp with the supply too.
 
 ## Reset state and the first conversions
 
@@ -88,7 +88,10 @@ within 0.01 %FS. Holding the bottom plates in reset is left for the next version
   p2e fall, where a tenth of the next stage's gate edge has already fed through (design review
   RV3). It now reads at 98 %. The schematic's worst conversion at ff_hot went from 0.070 to
   0.094 %FS, which is the static error of A0 = 71.6 dB that the old reading had partly hidden.
-- **Extracted resistor bodies.** The extraction leaves each rppd body as a node reached only by
-  capacitors and a 1e15 ohm resistor, and the transient of `loops` at ff_hot, 5 MS/s, stopped with
-  "timestep too small". `rshunt = 1e12` in `signoff/mdac.toml` gives every node a path to ground;
-  a held top plate loses less than 0.1 uV through it in a hold.
+- **Transient stops at vrefp.** With the core extracted, the hold-level transient of `loops`
+  stopped at its first steps with "timestep too small" at vrefp (ff_hot at 5 MS/s first, then tt
+  and ss_hot). An `rshunt` of 1e12 ohm on every node, tried first against the extraction's
+  floating resistor-body nodes, made it worse. The cause was the pins' 50 pF drawn as cap_cmim in
+  `bench/amp_fixture.inc`: with ideal bench capacitors, as in the stage fixture, and no `rshunt`,
+  the tt run went through (op_delta_mv 3.3). At ss_hot with fast passives the same transient still
+  stopped at 22 ns with `rshunt`; that case was not run again without it.

@@ -90,4 +90,4 @@ The bench costs more than before. Each frame has two events (the fire, and the s
 - **Thresholds pushed outwards.** With the stage's network in place of 1 pF on each input, the 0.75 pF taps left the outer thresholds 16 to 19 mV outside their ideal (tt, no mismatch, 20 ns frames). Cause: the inputs now carry far less capacitance, so they move more under the kick than the taps do. Fix: 0.575 pF taps.
 - **Bench, first conversion.** The first conversion after the operating point read comparator 0 on the wrong side of its trip point, and in five of nine runs its error then ended at +0.1 mV, the first step above ideal. Cause: the tails start the first fire from 0.79 V, against 0.61 to 0.63 V after a reset 45 ns earlier, so the kick differs. Fix: frame 0 converts without being judged.
 - **Bench, short frames.** With 20 ns frames the ±187.5 mV thresholds moved by up to 5 mV against 40 ns frames. Cause: 15 ns between the reset kick and the next fire, and an average kick current into the ladder 2.5 times that of 20 MS/s. Fix: 50 ns frames, as at 20 MS/s.
-- **Bench, timestep too small.** Mismatch samples 2 and 12 at tt stopped with a timestep too small 45.3 ns into a frame, once `rshunt=1e12` was among the options. Each ran through without `rshunt`, or with the last corner of the strobe and `p1e` moved off the frame's end, where the run pauses, and gave the same figure (17.3 and 15.1 mV). 100 ps edges, still ending on the frame's end, cured sample 2 but not sample 12. Fix: the strobe falls and `p1e` rises 0.1 ns before the frame's end.
+- **Bench, timestep too small.** Once `rshunt=1e12` was among the project's options, mismatch samples 2, 12 and 15 at tt stopped with a timestep too small at the start of a strobe edge (1.395, 2.345 and 2.695 us), three of the 36 samples run. Samples 2 and 12 ran through without `rshunt`, and all three with `rshunt=1e15`, each to the figure that every other remedy gave (17.3, 15.1 and 14.7 mV). Moving or slowing the strobe edges cured some samples and not others. Fix: the bench sets `rshunt=1e15`, since it has no extracted cell.
