@@ -3,12 +3,6 @@ subadc trip points through the stage's input network, by bisection, one conversi
 .include ../spice/mdac.spice
 .include ../spice/subadc.spice
 
-* SHUNT
-* With 1e12 ohm from every node, three of 36 mismatch samples stopped with a timestep too small
-* at the start of a strobe edge; with 1e15 ohm all three ran through to the figures that every
-* other remedy gave.
-.option rshunt=1e15
-
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 Vrp refp 0 0.85
@@ -19,9 +13,23 @@ Crp vrefp 0 50p
 Crn vrefn 0 50p
 
 * INPUTS
-* The control section sets each frame's level while the transient is paused at the frame's start.
-Vinp srcp 0 0.6
-Vinn srcn 0 0.6
+* Frame 0 converts the guess for threshold 0 without being judged, and frame K + 1 holds the
+* guess for threshold K.
+.param b0=-0.3125 b1=-0.1875 b2=-0.0625 b3=0.0625 b4=0.1875 b5=0.3125
+Vinp srcp 0 PWL(0 {0.6+b0/2}
++ 100n {0.6+b0/2} 100.08n {0.6+b1/2}
++ 150n {0.6+b1/2} 150.08n {0.6+b2/2}
++ 200n {0.6+b2/2} 200.08n {0.6+b3/2}
++ 250n {0.6+b3/2} 250.08n {0.6+b4/2}
++ 300n {0.6+b4/2} 300.08n {0.6+b5/2}
++ )
+Vinn srcn 0 PWL(0 {0.6-b0/2}
++ 100n {0.6-b0/2} 100.08n {0.6-b1/2}
++ 150n {0.6-b1/2} 150.08n {0.6-b2/2}
++ 200n {0.6-b2/2} 200.08n {0.6-b3/2}
++ 250n {0.6-b3/2} 250.08n {0.6-b4/2}
++ 300n {0.6-b4/2} 300.08n {0.6-b5/2}
++ )
 Rsp srcp vinp 50
 Rsn srcn vinn 50
 
@@ -30,7 +38,7 @@ Rsn srcn vinn 50
 * 20 MS/s, so the comparators fire every 50 ns as in the stage. p1e falls with the strobe, as in
 * the stage, so the comparators fire on the sampling capacitors with their top plates open. At
 * the frame's end the strobe falls, p1e rises to put the top plates back on vcmin and the next
-* input is applied, so a frame has two events to simulate.
+* input arrives, so a frame has two events to simulate.
 Vp1 p1 0 {vdd}
 Vp2 p2 0 0
 Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.6075n 50n)
@@ -67,46 +75,49 @@ let bad = 0
 
 * BISECTION
 * Nine halvings take the 100 mV bracket below 0.2 mV. A trip point outside the
-* bracket ends at its edge, 50 mV from ideal. Conversion n takes the guess for threshold
-* n mod 6 in frame n + 1, in one transient that pauses at every frame's start to set the
-* input, so the operating point is solved once.
-* Frame 0 converts without being judged. A comparator's tail starts from the operating point
-* there and from its last reset in every later frame, and the kick differs between the two.
-let conversions = 54
-let frame = 50e-9
-let level_p = 0.6 + ideal[0] / 2
-let level_n = 0.6 - ideal[0] / 2
-alter vinp dc = $&level_p
-alter vinn dc = $&level_n
-let tstop = frame
-stop when time = $&tstop
-tran 100p 2.75u 0 2n
-let n = 0
-while n < conversions
-  let k = n - 6 * floor(n / 6)
-  let guess = (low[k] + high[k]) / 2
-  let level_p = 0.6 + guess / 2
-  let level_n = 0.6 - guess / 2
-  alter vinp dc = $&level_p
-  alter vinn dc = $&level_n
-  if n < conversions - 1
-    let tstop = (n + 2) * frame
-    stop when time = $&tstop
+* bracket ends at its edge, 50 mV from ideal.
+* Frame 0 of each pass converts without being judged. A comparator's tail starts from the
+* operating point there and from its last reset in every later frame, and the kick differs
+* between the two.
+let guess = ideal
+let step = 0
+while step < 9
+  let k = 0
+  while k < 6
+    let guess[k] = (low[k] + high[k]) / 2
+    let k = k + 1
   end
-  resume
+  let g0 = guess[0]
+  let g1 = guess[1]
+  let g2 = guess[2]
+  let g3 = guess[3]
+  let g4 = guess[4]
+  let g5 = guess[5]
+  alterparam b0 = $&g0
+  alterparam b1 = $&g1
+  alterparam b2 = $&g2
+  alterparam b3 = $&g3
+  alterparam b4 = $&g4
+  alterparam b5 = $&g5
+  reset
+  tran 100p 350n 0 2n
   let half = v(vdd)[0] / 2
-  let tcap = (n + 1) * frame + 48.4375e-9
-  let level = -1
-  meas tran level find v(c$&k) at=$&tcap
-  if level < -0.5
-    let bad = bad + 1
+  let k = 0
+  foreach out c0 c1 c2 c3 c4 c5
+    let tcap = (k + 1) * 50e-9 + 48.4375e-9
+    let level = -1
+    meas tran level find v($out) at=$&tcap
+    if level < -0.5
+      let bad = bad + 1
+    end
+    if level > half
+      let high[k] = guess[k]
+    else
+      let low[k] = guess[k]
+    end
+    let k = k + 1
   end
-  if level > half
-    let high[k] = guess
-  else
-    let low[k] = guess
-  end
-  let n = n + 1
+  let step = step + 1
 end
 
 * ERRORS

@@ -194,7 +194,10 @@ covers it. Figures are from the schematic.
        holds the phases at their reset levels with no clock, ``psrr`` simulates only the
        sampling network and the amplifier, and the stage benches keep the raw time points (no
        resampling) with a 50 ps print step, which moved no figure by more than 0.002 %FS at tt.
-     - CI time printed by ``.ci/run``
+       Not met yet: with the core extracted a ``stage20`` corner takes 14 CPU-minutes and
+       ``power`` 17, above the 10 minutes a bench may take, and the clean-clone run of this round
+       was loaded by other simulations and stopped before it ended, so its total is not known.
+     - CPU and wall time printed by ``.ci/run``
 
 Review of the departures
 ------------------------

@@ -50,13 +50,14 @@ and ss_hot, every `loops` run and six `startup` runs. Four `stage20` runs and tw
 stopped at signoff's 30-minute limit for one run under that load, and the run was stopped before
 `psrr`, `noise`, `thresholds`, `power` and the planted fault. The benches now have `minutes = 45`.
 The four `stage20` corners were then rerun alone with `signoff sim` on the same design
-(named `sim` below). Figures from earlier versions are marked with their run; they are not
-figures of this version. Every `mdac` figure below is on the extracted core.
+(named `sim` below, still with rshunt = 1e12, which the last commit took out). Figures from
+earlier versions are marked with their run; they are not figures of this version. Every `mdac`
+figure below is on the extracted core.
 
 | Row | Limit | Result | Where | Run | Status |
 |---|---|---|---|---|---|
-| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | STAGE20_TT | tt | sim | STAGE20_TT_STATUS |
-| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (STAGE20_OTHERS) | CI, sim | missed at ff_hot |
+| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.0446 %FS | tt | sim | met |
+| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (tt 0.045, ss_cold 0.041, ss_hot 0.061, ff_cold 0.042) | CI, sim | missed at ff_hot |
 | Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI, sim | missed at ff_hot |
 | Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.044 %FS | ss_hot (tt 0.036, ss_cold 0.029); ff_cold and ff_hot not finished | CI | met where run |
 | Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | CI | met; the transient check of the hold levels stopped at tt and ss_hot (see below) |

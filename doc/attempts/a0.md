@@ -24,5 +24,6 @@ for both ends with these devices. A gain-boosted first-stage NMOS cascode would 
 stage by more than 20 dB without more headroom; it changes the architecture and needs its own
 review before it is drawn.
 
-Best figure: 72.0 dB at ff_hot (version 0). The residue rows that A0 serves are still met there on
-the schematic (`stage20` fs_err_pct 0.069 %FS at ff_hot).
+Best figure: 72.0 dB at ff_hot (version 0), 71.6 dB as the large-signal figure of `loops`. The
+residue rows that A0 serves miss there: `stage20` reads 0.094 %FS at ff_hot on the schematic and
+0.115 %FS with the core extracted, most of it the static error of this A0.
