@@ -5,12 +5,12 @@ KIT_CELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all stage rtl gates layout test check mismatch crossed clean
+.PHONY: all stage rtl gates layout merged test check mismatch crossed clean
 
 # The whole stage converting at typical, with its figures
 all: stage
 
-stage: rtl
+stage: rtl layout merged
 	signoff sim $(CONFIG) stage20 --corner tt; status=$$?; \
 	cat build/signoff/mdac.sim.stage20/spec/stage20/tt/post.log; exit $$status
 
@@ -37,6 +37,20 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
+# Magic's netlist of each drawn cell, and the same with the parallel fingers joined, which the
+# stage's configurations simulate
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/core.toml
+	signoff extract signoff/core.toml $*
+	test -s $@
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.tcl
+	mkdir -p $(@D)
+	tclsh tools/merge_fingers.tcl $< $@
+
+.SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
+
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
@@ -54,14 +68,14 @@ build/tests/reset.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
 # Everything that CI runs: every configuration in signoff/, each to its verdict, then the status
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: rtl gates layout test
+check: rtl gates layout merged test
 	status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # RECORDED STUDIES
 # Too long for CI. Each prints its table; the figures are recorded in doc/records/.
-mismatch: rtl layout
+mismatch: rtl layout merged
 	signoff run studies/mismatch.toml -j $(JOBS) --out build/studies/mismatch; status=$$?; \
 	cat build/studies/mismatch/spec/table.md; exit $$status
 
@@ -69,7 +83,7 @@ mismatch: rtl layout
 CROSSED := ss_cold_fast_passives,ss_hot_fast_passives,ff_cold_slow_passives,ff_hot_slow_passives,ff_hot_low_supply
 
 # A row missed at a crossing is a finding, so both halves run and the status comes last.
-crossed: rtl layout
+crossed: rtl layout merged
 	status=0; \
 	signoff sim studies/crossed.toml loops cm_step startup --corner $(CROSSED) --at lowrate=0,1 \
 		-j $(JOBS) --out build/studies/crossed_modes || status=1; \

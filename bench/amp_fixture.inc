@@ -14,6 +14,9 @@ rcm cm_source vcm 20
 ccm vcm 0 50p
 ibias_source 0 ibias 10u
 ribias ibias 0 10meg
+* The bias line's own capacitance. Without it the hold-level transient of loops stopped at the
+* first p2e edge with a timestep too small at ibias (ss at 100 C with fast passives).
+cibias ibias 0 1p
 vlowrate_source lowrate_source 0 {lowrate*vdd}
 rlowrate lowrate_source lowrate 50
 

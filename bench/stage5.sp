@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2)
 + v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7) v(mode) v(xdut.vgp) v(xdut.vgn) v(xdut.vcmin)
-tran 50p 1110n
+tran 200p 1110n
 
 * RESET STATE
 * The run starts from the operating point in reset: top plates on vcmin, outputs shorted at vcm.

@@ -125,6 +125,14 @@ Other figures:
 
 The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second pass 68.4 dB and 0.154 %FS. The version before the replica fix gave 83.1 dB, settle_pct 0.023 %FS and an err_pct of 0.044 %FS in `stage20` at tt.
 
+## Hold noise
+
+`noise` integrates the differential output noise of the hold configuration from 1 kHz to 1 GHz at 100 C. At ff_hot on the schematic with Cc = 1.0 pF it gave 552 uV, and the spectrum shows where it comes from. About 12 % of the power lies below 100 kHz, where the top plates float and the gate-current shot noise of the pair and of the off top-plate switches (XMTP, XMTN) integrates on them. The rest is flat at 28 nV/rtHz up to about 100 MHz and falls off above 300 MHz, since the closed loop is wide (the loop crossed over at 105 MHz there). Per device, integrating each one's own output density, the pair gives 28 % of the power, the fixed first-stage loads 24 %, the controlled loads 13 %, the nulling devices 9 %, the top-plate switches 5 % and the second stage 14 %. The reference switches give less than 3 %.
+
+The in-band part falls as 1/Cc, but much of the band above 100 MHz does not. With Cc at 1.25, 1.5, 2 and 4 pF the same deck gave 526, 508, 487 and 455 uV, which fits a floor of about 410 uV plus 370 uV at 1 pF that scales with 1/Cc. The floor is first-stage noise above the loop's crossover, which reaches the output through Cc and the second stage, so scaling the first stage up with Cc gains little. The trials are in `doc/attempts/noise.md`.
+
+On the drawn core Cc = 1.5 pF gave 478, 493 and 507 uV at tt, ss_hot and ff_hot, but `stage20` then read 0.237 %FS at ss_hot, where the hold is settling-limited. Cc stays at 1.0 pF, and the noise at ff_hot (558.7 uV) stands in `signoff/pending`.
+
 ## Failures met and their fixes
 
 - **Replicas off by 28 %.** A 2 um replica of a tail built from 10 um fingers gave 74 times its current instead of 62. Every replica now copies one finger of its original at the same width, and the big devices are drawn with that finger.
@@ -148,6 +156,7 @@ The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second 
 - **Output short too weak at ss_cold.** With the Cc nodes reset, `amp_step` at ss_cold still left 1.36 mV between the outputs at the p1e fall and missed by 0.12 %FS. The 8 um devices at L = 0.5 um gave 3.2 kohm (NMOS) and 6.9 kohm (PMOS) at ss_cold, which a DC bench of the devices alone showed. The short is now 32 um and 64 um at L = 1 um, whose lower threshold gives 0.55 kohm together, the rst and rstb drivers are four times wider, and 0.002 mV is left (`amp_step`, ss_cold, 0.015 %FS).
 - **Margin lost on the stage's own network.** With the hold network built from `mdac` itself, pm_dm at ff_hot, 20 MS/s, fell from 67.9 to 55.9 degrees. The wider output short costs 0.7 degrees of that, the Cc reset none. Seven nulling fingers instead of ten raise the nulling resistance by 1.4 times and give 63.3 degrees at ff_hot with the crossover at 119 MHz. Five fingers gave 58.4 degrees and a crossover of 168 MHz.
 - **Margin read against a skewed start.** The first signed margin was taken against the phase at 1 kHz. The inductor DC path still turns that phase by up to 11 degrees at ff_hot, and an `rshunt` of 1e12 ohm moved it by 5 degrees more, which moved pm_dm by the same amount. The margin is now taken against the nominal start, 0 or 180 degrees.
+- **Larger Miller capacitor.** Cc = 1.5 pF brought the hold noise at ff_hot from 558.7 to 507 uV on the drawn core, but `stage20` at ss_hot went from 0.061 to 0.237 %FS and at tt from 0.045 to 0.072 %FS. The hold at ss_hot is settling-limited, so Cc is back at 1.0 pF.
 - **Amplifier step read inside the next stage's kick.** `amp_step` read 0.042 %FS at tt against 0.0031 for the same steps in `stage20`. Both were read at 90 % of the p2e fall, where the next stage's gate edge had started to feed through. Read at 98 %, `amp_step` gives 0.014 %FS at tt.
 
 ## Open problems
@@ -157,4 +166,4 @@ The first cut gave A0 of 67 dB and settle_pct of 0.23 %FS at tt, and the second 
 - **Recovery from a large common-mode kick.** After reset at the hot corners the first sampling phase kicks vcmin by up to 0.17 V, and at 5 MS/s the output common mode then swings from rail to rail for about 400 ns (RV2). The small-signal loops are sound (`cm_step` rings by less than 10 %), but vcmin is restored by its 10 uA replica leg alone (2.5 uA at 5 MS/s) against about 5.5 pF.
 - **Nulling sink.** XMNz is out of saturation at ss_cold and ff_hot (RV5); it needs a cascode finger on vcn like the load replica sinks.
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
-- **Noise.** With the stage's own switches the noise bench gives 482 uV at tt and 520 uV at ff_hot against 550. About 45 % comes from the first-stage PMOS loads, 24 % from the pair and 17 % from the reference switches.
+- **Noise.** The hold noise on the drawn core is 558.7 uV at ff_hot against 550 (and 450 that we aim for). A larger Miller capacitor alone would not reach the aim, because about 410 uV of the total does not depend on Cc, and it slows the hold at ss_hot (see Hold noise and `doc/attempts/noise.md`).

@@ -43,6 +43,23 @@ places it over the resistors, so Magic copies it into the output unchanged.
 
 `tools/layout_png.py` renders `doc/layout_CELL.png` from the GDS in the kit's layer colours.
 
+## Simulated netlist
+
+Magic writes every finger of a drawn transistor as a device of its own, so the extracted `ota`
+has 565 PSP instances where the schematic has about 70. The stage's configurations
+(`signoff/mdac.toml`, `signoff/crossed.toml` and the studies) simulate instead the netlist of
+`make merged`: `signoff extract` writes Magic's netlist of each cell into `build/extracted/`,
+and `tools/merge_fingers.tcl` joins the fingers that share all four nets and their size into one
+instance with `m`, carrying the mean of their diffusion areas and perimeters. Every capacitor is
+kept. The kit's models scale the mismatch of such an instance with its whole area, as for the
+fingers apart. `signoff/core.toml` still judges Magic's netlist as extracted.
+
+The `ota` goes from 565 instances to 95. On the `cm_step` deck at tt the joined netlist gave the
+same figures as the finger-by-finger one within 0.005 % of the kick (ring in reset 1.0035
+against 1.0035 %, in the hold 2.679 against 2.683 %) in 38 % of the CPU time. Joining the
+fingers into one device with `ng` instead moved the ring in the hold to 2.10 %, so the tool
+uses `m`.
+
 ## ota
 
 The cell holds all 85 devices of `spice/ota.spice` in 19 rows of fingers centred on one

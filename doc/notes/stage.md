@@ -35,6 +35,8 @@ The `power`, `startup` and `psrr` benches now simulate only what their figures d
 - `startup` holds the phases and DAC drives at their reset levels from sources, with no sequencer and no clock. The references, `vcm`, the inputs and every logic level come up with the supply.
 - `psrr` holds the phases from sources as before, with `mdac` and `amp` only. At tt without mismatch it gave 89.44 dB against 89.46 dB for the whole stage.
 
+The planted cascode-shift slip of `ota` is judged by `ota_a0_typ` in `signoff/core.toml`, a DC bench of seconds. Aimed at `function_typ` it ran `stage20` once more after the whole sign-off, which took 26 minutes of wall time in CI.
+
 Figures with the drawn amplifier, from one run at each row's corners:
 
 | Bench | Figure | CPU |
@@ -83,7 +85,9 @@ within 0.01 %FS. Holding the bottom plates in reset is left for the next version
   and the p2e edge was read between grid points. A 50 ps step moved conversions by up to
   0.012 %FS against a 20 ps one. The stage benches now write the simulator's own time points, and
   a 50 ps step then moves no conversion by more than 0.002 %FS at tt while taking a third less
-  CPU time.
+  CPU time. The step is now 200 ps, which only bounds the largest time step, as every edge sets
+  its own breakpoints. At tt it gave 0.0446 against 0.045 %FS, and with a trial Cc of 1.5 pF
+  0.0719 against 0.0721 %FS, with 26,000 time points instead of 38,000.
 - **Residue read inside the next stage's kick.** The reduction read the residue at 90 % of the
   p2e fall, where a tenth of the next stage's gate edge has already fed through (design review
   RV3). It now reads at 98 %. The schematic's worst conversion at ff_hot went from 0.070 to

@@ -68,7 +68,7 @@ The balance depends on the impedance that drives the inputs. With 0.35 pF per si
 
 ## Thresholds through the input network
 
-The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns), and the input is set while the transient pauses at each frame's start, so one operating point serves all 54 conversions.
+The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns). Each of the nine passes is one transient of seven frames, the first of which converts without being judged.
 
 The amplifier as drawn has about 600 devices, more than the rest of the bench, and with it a sample took about 8 minutes of CPU. Against the schematic amplifier in its place, the sources moved the thresholds by less than 1 mV, and `vcmin` from 0.55 to 0.75 V moved them by less than 0.2 mV (tt, no mismatch).
 
@@ -83,11 +83,11 @@ We sized the tap capacitors again for this load, with the schematic amplifier in
 
 Worst threshold error in mV. Smaller capacitors pull the thresholds inwards at the slow corners and larger ones push the outer pair outwards at ff_cold, so we use 0.575 pF. The ±187.5 mV pair stays 4 to 8 mV inside its ideal at every value, and the ±62.5 mV pair 2 to 4 mV.
 
-The bench costs more than before. Each frame has two events (the fire, and the strobe fall with `p1e` rising), about 250 time points in all, and the network adds some 200 PSP devices. A sample takes about 2 minutes of CPU at tt.
+The bench costs more than before. Each frame has two events (the fire, and the strobe fall with `p1e` rising), about 250 time points in all, and the network adds some 200 PSP devices. A sample took 3.1 minutes of CPU at tt (16 samples, 49 minutes on the loaded machine).
 
 ### Design failures
 
 - **Thresholds pushed outwards.** With the stage's network in place of 1 pF on each input, the 0.75 pF taps left the outer thresholds 16 to 19 mV outside their ideal (tt, no mismatch, 20 ns frames). Cause: the inputs now carry far less capacitance, so they move more under the kick than the taps do. Fix: 0.575 pF taps.
-- **Bench, first conversion.** The first conversion after the operating point read comparator 0 on the wrong side of its trip point, and in five of nine runs its error then ended at +0.1 mV, the first step above ideal. Cause: the tails start the first fire from 0.79 V, against 0.61 to 0.63 V after a reset 45 ns earlier, so the kick differs. Fix: frame 0 converts without being judged.
+- **Bench, first conversion.** The first conversion after the operating point read comparator 0 on the wrong side of its trip point, and in five of nine runs its error then ended at +0.1 mV, the first step above ideal. Cause: the tails start the first fire from 0.79 V, against 0.61 to 0.63 V after a reset 45 ns earlier, so the kick differs. Fix: the first frame of each pass converts without being judged.
 - **Bench, short frames.** With 20 ns frames the ±187.5 mV thresholds moved by up to 5 mV against 40 ns frames. Cause: 15 ns between the reset kick and the next fire, and an average kick current into the ladder 2.5 times that of 20 MS/s. Fix: 50 ns frames, as at 20 MS/s.
-- **Bench, timestep too small.** Once `rshunt=1e12` was among the project's options, mismatch samples 2, 12 and 15 at tt stopped with a timestep too small at the start of a strobe edge (1.395, 2.345 and 2.695 us), three of the 36 samples run. Samples 2 and 12 ran through without `rshunt`, and all three with `rshunt=1e15`, each to the figure that every other remedy gave (17.3, 15.1 and 14.7 mV). Moving or slowing the strobe edges cured some samples and not others. Fix: the bench sets `rshunt=1e15`, since it has no extracted cell.
+- **Bench, timestep too small.** A version that ran all 54 conversions in one transient, pausing at each frame's start to set the input with `alter`, stopped in 5 of 44 mismatch samples at tt with a timestep too small, at the start of a strobe edge (trouble with node `vrefp`). It happened only once `rshunt=1e12` was among the project's options, and moving the edges or `rshunt=1e15` each cured some samples and not others. Fix: one transient a pass again, with the guesses set by `alterparam` and `reset`. The 16 samples at tt, those five among them, then ran through.
