@@ -169,21 +169,30 @@ else
 end
 
 * HOLD LEVELS
-* After a reset and a fresh hold, against the inductor operating point.
+* After a reset and a fresh hold, against the inductor operating point. In a transient the 1e9 H
+* of the DC path leave the matrix ill-conditioned, and the run stopped at its first steps with a
+* timestep too small (at vrefp, vcm, ibias or lowrate, in five of the ten locked runs). Over these
+* 150 ns 10 H is as open: even 0.1 V across it would move a top plate by less than 0.1 mV.
+alter @ldcp[inductance] = 10
+alter @ldcn[inductance] = 10
 tran 50p 150n
+alter @ldcp[inductance] = 1e9
+alter @ldcn[inductance] = 1e9
 meas tran hold_tp find v(tp) at = 149n
 meas tran hold_tail find v(xamp.xota.tail) at = 149n
 meas tran hold_vop find v(vop) at = 149n
 meas tran hold_von find v(von) at = 149n
 meas tran hold_xp find v(xamp.xp) at = 149n
-let deltas = 1000 * abs(vector(5))
+let deltas = vector(5) * 0 - 1
 let deltas[0] = 1000 * abs(hold_tp - op1.optp)
 let deltas[1] = 1000 * abs(hold_tail - op1.optail)
 let deltas[2] = 1000 * abs(hold_vop - op1.opvop)
 let deltas[3] = 1000 * abs(hold_von - op1.opvon)
 let deltas[4] = 1000 * abs(hold_xp - op1.opxp)
-let op_delta_mv = vecmax(deltas)
-print op_delta_mv
+if vecmin(deltas) >= 0
+  let op_delta_mv = vecmax(deltas)
+  print op_delta_mv
+end
 
 * RESET LOOPS
 * Outputs, first-stage outputs and Cc nodes shorted pairwise, top plates on vcmin: only the

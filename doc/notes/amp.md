@@ -157,6 +157,7 @@ On the drawn core Cc = 1.5 pF gave 478, 493 and 507 uV at tt, ss_hot and ff_hot,
 - **Margin lost on the stage's own network.** With the hold network built from `mdac` itself, pm_dm at ff_hot, 20 MS/s, fell from 67.9 to 55.9 degrees. The wider output short costs 0.7 degrees of that, the Cc reset none. Seven nulling fingers instead of ten raise the nulling resistance by 1.4 times and give 63.3 degrees at ff_hot with the crossover at 119 MHz. Five fingers gave 58.4 degrees and a crossover of 168 MHz.
 - **Margin read against a skewed start.** The first signed margin was taken against the phase at 1 kHz. The inductor DC path still turns that phase by up to 11 degrees at ff_hot, and an `rshunt` of 1e12 ohm moved it by 5 degrees more, which moved pm_dm by the same amount. The margin is now taken against the nominal start, 0 or 180 degrees.
 - **Larger Miller capacitor.** Cc = 1.5 pF brought the hold noise at ff_hot from 558.7 to 507 uV on the drawn core, but `stage20` at ss_hot went from 0.061 to 0.237 %FS and at tt from 0.045 to 0.072 %FS. The hold at ss_hot is settling-limited, so Cc is back at 1.0 pF.
+- **Hold-level transient stopped at its first steps.** With the drawn core simulated as joined fingers, the transient of `loops` that checks the hold levels stopped with a timestep too small in five of the ten locked runs, each time at a different bench node (vrefp, vcm, ibias, lowrate), and a run with only the operating point and that transient stopped the same way. Cause: the 1e9 H of the DC path, which leave the transient's matrix ill-conditioned. Neither reltol 1e-3 nor trapezoidal integration cured it. Fix: the inductors are 10 H during that transient only, which changes the hold levels by less than 0.02 mV against 1 H and 100 H.
 - **Amplifier step read inside the next stage's kick.** `amp_step` read 0.042 %FS at tt against 0.0031 for the same steps in `stage20`. Both were read at 90 % of the p2e fall, where the next stage's gate edge had started to feed through. Read at 98 %, `amp_step` gives 0.014 %FS at tt.
 
 ## Open problems
