@@ -193,10 +193,13 @@ covers it. Figures are from the schematic.
      - The power bench counts the logic as transistors in a transient of its own, ``startup``
        holds the phases at their reset levels with no clock, ``psrr`` simulates only the
        sampling network and the amplifier, and the stage benches keep the raw time points (no
-       resampling) with a 50 ps print step, which moved no figure by more than 0.002 %FS at tt.
-       Not met yet: with the core extracted a ``stage20`` corner takes 14 CPU-minutes and
-       ``power`` 17, above the 10 minutes a bench may take, and the clean-clone run of this round
-       was loaded by other simulations and stopped before it ended, so its total is not known.
+       resampling) with a 200 ps step, which moved no figure by more than 0.0005 %FS at tt. The
+       stage's configurations simulate the drawn cells with the parallel fingers of each device
+       joined (565 instances of ``ota`` become 95), which ran ``cm_step`` in 38 % of the time
+       with the same figures, and the planted cascode-shift slip is judged by a DC row of
+       ``signoff/core.toml`` instead of a ``stage20`` run after the sign-off. A clean-clone run
+       with ``JOBS=6`` on a machine loaded by other simulations took 59 minutes and 232
+       CPU-minutes; ``thresholds`` (16 samples) is the largest part, then ``stage20``.
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

@@ -43,49 +43,43 @@ core.
 
 ## Results
 
-The design of commit 8218ef6 was run through `.ci/run` on a clean clone, on a machine that other
-simulations loaded at the same time. That run finished `signoff/core.toml` and
-`signoff/crossed.toml` and, in `signoff/mdac.toml`, `stage20` at ff_hot, `stage5` at tt, ss_cold
-and ss_hot, every `loops` run and six `startup` runs. Four `stage20` runs and two `stage5` runs
-stopped at signoff's 30-minute limit for one run under that load, and the run was stopped before
-`psrr`, `noise`, `thresholds`, `power` and the planted fault. The benches now have `minutes = 45`.
-The four `stage20` corners were then rerun alone with `signoff sim` on the same design
-(named `sim` below, still with rshunt = 1e12, which the last commit took out). Figures from
-earlier versions are marked with their run; they are not figures of this version. Every `mdac`
-figure below is on the extracted core.
+Every `mdac` figure below is on the drawn core, simulated from Magic's extraction with the
+parallel fingers joined (`make merged`). Two runs made them:
+
+- **CI**: `.ci/run` on a clean clone of commit 9e3c75a with `JOBS=6`, on a machine that other
+  simulations loaded at the same time. It took 3561 s and 232 CPU-minutes. Its `loops` runs
+  stopped in their hold-level transient in five of ten cases, which voided those rows there.
+- **loops**: `signoff sim signoff/mdac.toml loops` at the five corners in both modes with the
+  hold-level transient of commit 51c7f2f, which ran through in every case.
 
 | Row | Limit | Result | Where | Run | Status |
 |---|---|---|---|---|---|
-| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.0446 %FS | tt | sim | met |
-| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (tt 0.045, ss_cold 0.041, ss_hot 0.061, ff_cold 0.042) | CI, sim | missed at ff_hot |
-| Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI, sim | missed at ff_hot |
-| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.044 %FS | ss_hot (tt 0.036, ss_cold 0.029); ff_cold and ff_hot not finished | CI | met where run |
-| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | CI | met; the transient check of the hold levels stopped at tt and ss_hot (see below) |
-| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | CI | met, same note |
-| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | CI | met, same note |
-| Start-up to within 5 mV, both modes | 5 us | 1.94 us | ss_cold, 5 MS/s (six of ten runs) | CI | met where run |
-| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 55.0 dB | ss_hot | schematic amplifier, earlier version of this round | not run on this version |
-| Hold-phase output noise at 100 C, an estimate | 550 uV | 520 uV | ff_hot (tt 482) | schematic, ten nulling fingers | not run on this version |
-| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.3 mV | tt, sample 2 (of the samples run) | bench of this version, amplifier nodes from sources | not run in full on this version |
-| Power at 20 MS/s, logic included | 8 mW | 2.27 mW | tt | drawn amplifier, earlier version of this round | not run on this version |
-| Power at 5 MS/s, logic included | 2.5 mW | 0.989 mW | tt | same | not run on this version |
+| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.045 %FS | tt | CI | met |
+| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (tt 0.045, ss_cold 0.041, ss_hot 0.061, ff_cold 0.042) | CI | missed at ff_hot |
+| Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI | missed at ff_hot |
+| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.068 %FS | ff_hot (tt 0.035, ss_cold 0.029, ss_hot 0.044, ff_cold 0.034) | CI | met |
+| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | loops | met |
+| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | loops | met |
+| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | loops | met |
+| Start-up to within 5 mV, both modes | 5 us | 1.94 us | ss_cold, 5 MS/s | CI | met |
+| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 54.8 dB | ss_hot (tt 57.5, ss_cold 56.2, ff_cold 59.0, ff_hot 59.0) | CI | met |
+| Hold-phase output noise at 100 C, an estimate | 550 uV | 558.6 uV | ff_hot (tt 524, ss_hot 533) | CI | missed at ff_hot |
+| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.5 mV | tt, sample 2 | CI | met |
+| Power at 20 MS/s, logic included | 8 mW | 2.27 mW (1.86 analog, 0.41 logic) | tt | CI | met |
+| Power at 5 MS/s, logic included | 2.5 mW | 0.989 mW (0.613 analog, 0.376 logic) | tt | CI | met |
 
-The design's own rows: the common-mode return ratios at 1 kHz are at least 12.7 dB (ss_hot,
-5 MS/s), the reset-configuration margins at least 81.2 degrees, and the large-signal A0 from
-`loops` is 82.5 dB at tt, 76.8 dB at ss_hot and 71.6 dB at ff_hot against the 81.7 dB of the
-static budget (CI). `cm_step` rang by at most 9.4 % in the hold and 1.9 % in reset on the
-schematic (an earlier run of this round). In the CI run the hold-level transient of `loops`
-stopped with "timestep too small" at vrefp at tt and ss_hot, where the pins' 50 pF were drawn as
-cap_cmim and signoff/mdac.toml set rshunt = 1e12; those runs printed their AC figures. The
-pins' capacitors are now ideal bench capacitors as in the stage fixture and rshunt is gone, with
-which the tt run went through its transient (`signoff sim`, tt, 20 MS/s, op_delta_mv 3.3).
+The design's own rows (loops): the common-mode return ratios at 1 kHz are at least 12.7 dB (cm1)
+and 14.1 dB (cm2), both at ss_hot, 5 MS/s, and the reset-configuration margins at least 81.2
+degrees. The large-signal A0 is 82.5 dB at tt, 76.8 dB at ss_hot and 71.6 dB at ff_hot against the
+81.7 dB of the static budget, and that A0 is most of the 0.115 %FS at ff_hot. `cm_step` rang by at
+most 7.6 % in the hold and 2.0 % in reset (CI).
 
 The core (`signoff/core.toml`, CI): DRC clean and LVS matched for the three cells, the offsets of
 both common-mode loops within 0.002 mV, and A0 of the extracted `ota` 83.0 dB at tt but 78.0 dB at
 ss_hot and 72.0 dB at ff_hot against 81.7 dB. The planted layout slip (a cmfb1 finger pair
-swapped) is caught by LVS. The planted cascode-shift slip drops `ota_a0` by about 17 dB, but that
-row already misses at the hot corners, so signoff counts no catch there; the same slip pushed
-`stage20` at tt to 0.33 %FS (a `signoff run --only faults` before this version's last changes).
+swapped) is caught by LVS. The planted cascode-shift slip drops `ota_a0` by about 17 dB, which
+`ota_a0_typ` catches; `ota_a0` itself already misses at the hot corners, so that catch is a
+listed miss.
 
 Every row that is not met, and every part that is not built, is in `signoff/pending` with its
 reason. The crossed corners are in `doc/records/crossed.md`.
@@ -96,6 +90,7 @@ reason. The crossed corners are in `doc/records/crossed.md`.
 |---|---|
 | `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
 | `make layout` | draws `ota`, `cmfb1` and `cmfb2` into `build/layout/` |
+| `make merged` | extracts the three cells with `signoff extract` and joins the parallel fingers of each device into `build/merged/`, the netlists that the stage's configurations simulate |
 | `make check` | everything that CI runs: the logic builds, the layouts, the reduction tests, the sequencer reset test and `signoff run` on every configuration in `signoff/` |
 | `make mismatch` | `stage20` over 16 fixed-seed mismatch samples at typical (`studies/mismatch.toml`), too long for CI |
 | `make crossed` | each block's shortest bench at the crossings of passives against transistors and at ff_hot on 1.08 V (`studies/crossed.toml`), outside CI |
@@ -154,8 +149,8 @@ These rules hold at every corner:
 | `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` or `signoff/core.toml`, and their shared fixtures |
 | `signoff/` | the configurations that CI runs, the locked limits and the pending list |
 | `studies/` | configurations of the recorded studies that are too long for CI |
-| `tools/` | Tcl reductions of the waveforms, the gate-netlist converter and the layout picture script |
-| `tests/` | tcltest cases of the reductions and the converter, the sequencer's reset test, and the planted faults (`tests/faults/`) |
+| `tools/` | Tcl reductions of the waveforms, the gate-netlist converter, the finger merge of the extracted cells and the layout picture script |
+| `tests/` | tcltest cases of the reductions, the converter and the finger merge, the sequencer's reset test, and the planted faults (`tests/faults/`) |
 | `doc/` | design review, design notes, records of the attempts at missed limits and of the studies, layout pictures |
 
 ## Sign-off
