@@ -50,6 +50,17 @@ test residue-read-before-kick {the kick from 90 % of the p2e fall on is not read
     expr {[dict get $figures err_pct] < 1e-9}
 } -result 1
 
+# OFFSET AND SPREAD
+test residue-offset-spread {errors of +0.3 and +0.1 %FS are an offset of 0.2 and a spread of 0.1} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.097 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.301 role 0}}]
+    list [near [dict get $figures offset_pct] 0.2] [near [dict get $figures spread_pct] 0.1] [near [dict get $figures err_pct] 0.3]
+} -result {1 1 1}
+
+test residue-offset-roles {overrange and warm-up conversions stay out of the offset} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.09 role 3} {vin 0.1 vr 0.5 halves 5 vout -0.099 role 0} {vin 0.6 vr 0.5 halves 7 vout 0.92 role 2}}]
+    list [near [dict get $figures offset_pct] 0.1] [near [dict get $figures spread_pct] 0.0]
+} -result {1 1}
+
 # WORST OF SEVERAL, BOTH ORDERS
 test residue-worst-order-1 {worst error first} -body {
     set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.0995 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.3002 role 0}}]

@@ -59,15 +59,21 @@ proc residue::conversions {table} {
 # FIGURES
 # err_pct is the worst magnitude over every judged conversion, fs_err_pct over the full-scale
 # steps alone. Overrange and warm-up conversions are only printed, and so is the leftover
-# output difference at each sampling instant.
+# output difference at each sampling instant. offset_pct is the mean error of the judged
+# conversions and spread_pct their worst distance from it: an amplifier offset moves every
+# residue alike, which the later stages' redundancy takes as an offset of the whole converter.
 proc residue::figures {conversions} {
     set worst -1
     set worst_full_scale -1
     set worst_overrange -1
     set worst_leftover 0.0
+    set judged {}
     foreach conversion $conversions {
         set worst_leftover [expr {max($worst_leftover, abs([dict get $conversion leftover]))}]
         set size [expr {abs([dict get $conversion error_pct])}]
+        if {[dict get $conversion role] in {judged full_scale}} {
+            lappend judged [dict get $conversion error_pct]
+        }
         switch [dict get $conversion role] {
             overrange {
                 set worst_overrange [expr {max($worst_overrange, $size)}]
@@ -87,6 +93,13 @@ proc residue::figures {conversions} {
         error "no conversion is judged"
     }
     set figures [dict create err_pct $worst leftover_mv [expr {$worst_leftover * 1e3}]]
+    set offset [expr {[tcl::mathop::+ {*}$judged] / double([llength $judged])}]
+    set spread 0.0
+    foreach error $judged {
+        set spread [expr {max($spread, abs($error - $offset))}]
+    }
+    dict set figures offset_pct $offset
+    dict set figures spread_pct $spread
     if {$worst_full_scale >= 0} {
         dict set figures fs_err_pct $worst_full_scale
     }

@@ -81,6 +81,10 @@ swapped) is caught by LVS. The planted cascode-shift slip drops `ota_a0` by abou
 `ota_a0_typ` catches; `ota_a0` itself already misses at the hot corners, so that catch is a
 listed miss.
 
+Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`) the stage's error
+reaches 2.5 %FS, nearly all of it the amplifier's offset, and about that offset 0.134 %FS in the
+worst of three samples that miss 0.1 %FS.
+
 Every row that is not met, and every part that is not built, is in `signoff/pending` with its
 reason. The crossed corners are in `doc/records/crossed.md`.
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-Each side has eight 125 fF cap_cmim halves for Cs and two more for Cf, all with the top plate (PLUS) on the summing node `vgp` or `vgn`. Every half has its own bootstrapped NMOS input switch (4 um / 0.13 um) and its own reference pair, a PMOS to `vrefp` (10 um) and an NMOS to `vrefn` (8 um), each behind its own inverter driver in `mdac_refsw`. One `bootstrap` cell per side drives the gates of that side's eight input switches. The top plates go to `vcmin` through PMOS switches (24 um / 0.13 um) whose n-wells sit on `vcmin`, so the switch has no body effect. The output reset is a transmission gate of 8 um / 0.5 um devices.
+Each side has eight 125 fF cap_cmim halves for Cs and two more for Cf, all with the top plate (PLUS) on the summing node `vgp` or `vgn`. Every half has its own bootstrapped NMOS input switch (4 um / 0.13 um) and its own reference pair, a PMOS to `vrefp` (10 um) and an NMOS to `vrefn` (8 um), each behind its own inverter driver in `mdac_refsw`. One `bootstrap` cell per side drives the gates of that side's eight input switches. The top plates go to `vcmin` through PMOS switches (24 um / 0.13 um) whose n-wells sit on `vcmin`, so the switch has no body effect. The output reset is a transmission gate of 32 um (NMOS) and 64 um (PMOS) devices at L = 1 um.
 
 The p side connects half K to `vrefp` while `dacpK` is high and to `vrefn` while `dacnK` is high. The n side is the mirror image. The residue is `vop - von = 4 (vinp - vinn) - D vr` with D the number of p-side halves on `vrefp` less 4, so the amplifier must take `vgp` as the input whose inverted output is `vop`.
 
@@ -24,13 +24,13 @@ The boost capacitor is 600 fF. The gate net is pulled down through an NMOS casco
 
 ## Results
 
-From bench `mdac_switch` (schematic, `signoff sim`), vcmin 0.6 V:
+From bench `mdac_switch` (schematic, `signoff sim`), vcmin 0.6 V. `ron_rst_ohm` is from the run of the present output short at four corners (`doc/records/crossed.md`), the rest from the run before it was widened:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Target |
 |---|---|---|---|---|---|---|
 | track_pct (%FS) | 0.00004 | 0.0002 | 0.00002 | 0.00006 | 0.00006 | 0.1 |
 | ron_ref_ohm | 416 | 507 | 500 | 335 | 336 | 600 at ss_hot |
-| ron_rst_ohm | 652 | 2076 | 1621 | 322 | 481 | 2500 at ss_cold |
+| ron_rst_ohm | | 538 | 523 | 129 | 201 | 2500 at ss_cold |
 | cp_top_ff (network side) | 34.8 | 37.0 | 36.8 | 31.1 | 30.5 | 250 with the OTA pair |
 | tpoff_ns | 0.23 | 0.35 | 0.35 | 0.16 | 0.17 | |
 | boot_vmax (V) | 1.50 | 1.51 | 1.47 | 1.52 | 1.48 | vdd |
@@ -43,7 +43,7 @@ The input capacitance at `vinp` and `vinn` is about 1.05 pF while `p1` is high (
 
 - `boot_vmax` is above vdd at every corner, but below the 1.65 V rating. The excess is transient and comes at the `p1` fall, where the discharge cascode XM15 sees the boosted gate on its drain while its source is already low (1.50 V at tt). Other pairs reach 1.3 V for tens of picoseconds at the same edge. Outside the edges every pair stays at or below vdd in the tt waveforms. Gate to substrate of the boosted NMOS devices is vin + vdd by construction (1.98 V at ff_cold); their channels are formed then, so the oxide sees only the boost.
 - The top-plate switch needs vcmin of at least 0.6 V at ss_cold. At 0.55 V the sampled voltage is 18 mV off and at 0.5 V the switch is practically off (235 mV), because a PMOS with its gate at vss has only vcmin of Vsg and its threshold at ss, -20 C is about 0.55 V even without body effect. Working at 0.5 V would need a gate driven below vss.
-- The bench's charge check (`resid_err_mv`, hold-phase charge difference over the measured Cf against `4 vin - D vr`) reads 1.7 to 6.6 mV. The measured Cf to Cs ratio is 0.252 rather than 0.25 at every corner, and with Cs/4 in place of the measured Cf frame 1 at tt agrees within 0.3 mV. The source of the 1 % in the Cf reading has not been found, so the figure is printed but not relied on.
+- The bench's charge check (`resid_err_mv`, hold-phase charge difference over the measured Cf against `4 vin - D vr`) reads 1.7 to 6.9 mV. The measured Cf to Cs ratio is 0.252 rather than 0.25 at every corner, and with Cs/4 in place of the measured Cf frame 1 at tt agrees within 0.3 mV. The source of the 1 % in the Cf reading has not been found, so the figure is printed but not relied on.
 
 ## Failures met
 

@@ -7,31 +7,34 @@ and capacitors, the fast process at both temperatures with the slow ones, and th
 fingers joined (`build/merged`), with Cc = 1.0 pF and 1 pF on the `ibias` pin of the fixture.
 
 The figures below come from `make crossed JOBS=2`, run on 20 December 2026 from 17:59 to 18:32 UTC
-on the tree of commit 9e3c75a. The whole study took 62 CPU-minutes (33 minutes on two jobs). The
-locked corners beside the second half come from
-`signoff sim signoff/mdac.toml amp_step mdac_switch subadc_tran --corner ss_cold,ss_hot,ff_cold,ff_hot`
-on the same tree and day.
+on the tree of commit 9e3c75a. The whole study took 62 CPU-minutes (33 minutes on two jobs). In that
+run the hold-level transient of `loops` stopped in three of the ten runs (see below), so `loops` was
+run again after commit 51c7f2f, which lowers the DC-path inductors for that transient. The `loops`
+table comes from that second run, `signoff sim studies/crossed.toml loops` at the same corners and
+modes (14 CPU-minutes).
+
+The locked corners beside the second half come from `signoff sim signoff/mdac.toml amp_step
+mdac_switch subadc_tran --corner ss_cold,ss_hot,ff_cold,ff_hot` on the tree of 9e3c75a, the same
+day.
 
 ## Amplifier loops (`loops`)
 
-Margins in degrees, 20 MS/s / 5 MS/s. Figures in parentheses come from the three runs whose
-hold-level transient stopped (see below). signoff voids such a run, so these are read from its
-log, where the AC analyses before the transient printed them.
+Margins in degrees, 20 MS/s / 5 MS/s.
 
 | Corner | pm_dm | pm_cm1 | pm_cm2 | cm1 return ratio at 1 kHz (dB) | cm2 return ratio at 1 kHz (dB) | A0 (dB) | op_delta_mv |
 |---|---|---|---|---|---|---|---|
 | ss_cold, fast passives | 68.6 / 66.4 | 80.0 / 88.9 | 72.8 / 68.8 | 18.9 / 16.8 | 22.1 / 18.3 | 81.9 / 87.2 | 3.4 / 3.2 |
-| ss_hot, fast passives | (74.3) / 73.7 | (58.9) / 57.7 | (47.7) / 44.8 | (10.7) / 9.2 | (11.9) / 9.9 | (75.2) / 78.8 | none / 17.5 |
-| ff_cold, slow passives | (72.2) / 75.7 | (84.1) / 86.2 | (76.5) / 76.1 | (21.1) / 21.6 | (24.7) / 24.5 | (85.2) / 89.0 | none / 2.7 |
-| ff_hot, slow passives | 67.7 / (72.7) | 80.8 / (81.0) | 74.3 / (71.7) | 18.7 / (17.8) | 21.3 / (19.5) | 63.7 / (71.0) | 3.8 / none |
-| ff_hot, 1.08 V | 67.5 / 69.2 | 67.5 / 68.4 | 58.8 / 56.1 | 14.0 / 12.5 | 16.0 / 13.6 | 70.5 / 76.0 | 4.6 / 10.7 |
+| ss_hot, fast passives | 74.3 / 73.7 | 58.9 / 57.7 | 47.7 / 44.8 | 10.7 / 9.2 | 11.9 / 9.9 | 75.2 / 78.8 | 6.1 / 17.5 |
+| ff_cold, slow passives | 72.2 / 75.7 | 84.1 / 86.2 | 76.5 / 76.1 | 21.1 / 21.6 | 24.7 / 24.5 | 85.2 / 89.0 | 3.1 / 3.0 |
+| ff_hot, slow passives | 67.7 / 72.7 | 80.8 / 81.0 | 74.3 / 71.7 | 18.7 / 17.8 | 21.3 / 19.5 | 63.7 / 71.0 | 3.3 / 6.1 |
+| ff_hot, 1.08 V | 67.5 / 69.2 | 67.5 / 68.4 | 58.8 / 56.1 | 14.0 / 12.5 | 16.0 / 13.6 | 70.5 / 76.0 | 4.5 / 10.7 |
 
-The margins of the reset configuration were 77.7 degrees or more in every run. The AC figures agree
-with the earlier run of this study within 0.1 degree and 0.1 dB, and so do the kicks and start-up
-times below. `op_delta_mv` is the largest distance of the hold levels after a reset from the
-inductor operating point. It reaches 17.5 mV at ss_hot with fast passives and 10.7 mV at ff_hot on
-1.08 V, both at 5 MS/s, against at most 2.6 mV at the locked corners on the schematic
-(`doc/notes/amp.md`).
+The margins of the reset configuration were 77.7 degrees or more in every run. The AC figures of the
+second run equal those printed in `make crossed`, and they agree with the earlier run of this study
+within 0.1 degree and 0.1 dB, as do the kicks and start-up times below. `op_delta_mv` is the largest
+distance of the hold levels after a reset from the inductor operating point. It reaches 17.5 mV at
+ss_hot with fast passives and 10.7 mV at ff_hot on 1.08 V, both at 5 MS/s, against at most 2.6 mV at
+the locked corners on the schematic (`doc/notes/amp.md`).
 
 ## Common-mode kicks (`cm_step`) and start-up (`startup`)
 
@@ -57,11 +60,12 @@ Error of the two judged full-scale steps at 20 MS/s, in %FS, against the nearest
 | ff_hot, slow passives | +0.190 | -0.159 | ff_hot | +0.100 | -0.053 |
 | ff_hot, 1.08 V | +0.113 | -0.079 | ff_hot | +0.100 | -0.053 |
 
-At ff_hot with slow passives the error is the static error of A0. The differential return ratio
-at 1 kHz is 48.3 dB there, and 0.5 V over that ratio is 1.9 mV, the error of the -FS step. The
-first two conversions are warm-up and are not judged. At the locked hot corners only the first of
-them is far off (-6.5 %FS at ss_hot, -11.0 %FS at ff_hot). At ss_hot with fast passives the second
-read -18.7 %FS, so the stage there recovers from the start one frame later.
+At ff_hot with slow passives the error is the static error of A0, which is 63.7 dB there against
+71.6 dB at the locked ff_hot. The differential return ratio at 1 kHz is 48.3 dB, and 0.5 V over that
+ratio is 1.9 mV, the error of the -FS step. The first two conversions are warm-up and are not
+judged. At the locked hot corners only the first of them is far off (-6.5 %FS at ss_hot, -11.0 %FS
+at ff_hot). At ss_hot with fast passives the second read -18.7 %FS, so the stage there recovers from
+the start one frame later.
 
 ## Sampling network (`mdac_switch`)
 
@@ -113,7 +117,7 @@ Rows of `signoff/mdac.toml` and `signoff/mdac.limits.toml` missed at a crossing:
 
 | Row | Limit | Corner | Mode | Figure |
 |---|---|---|---|---|
-| pm_cm2 | 55 deg | ss_hot, fast passives | 20 MS/s | 47.7 deg (voided run) |
+| pm_cm2 | 55 deg | ss_hot, fast passives | 20 MS/s | 47.7 deg |
 | pm_cm2 | 55 deg | ss_hot, fast passives | 5 MS/s | 44.8 deg |
 | gain_margin_cm1 | 10 dB | ss_hot, fast passives | 5 MS/s | 9.2 dB |
 | gain_margin_cm2 | 10 dB | ss_hot, fast passives | 5 MS/s | 9.9 dB |
@@ -126,25 +130,18 @@ they stand in `signoff/pending`.
 
 Beyond the rows:
 
-- The hold-level transient of `loops` stopped at its first step in three of the ten runs
-  (ss_hot with fast passives and ff_cold with slow passives at 20 MS/s, ff_hot with slow passives
-  at 5 MS/s), with "Timestep too small" at about 1.5e-17 s, trouble with node `vrefp`. signoff
-  voids those runs, so every `loops` row of the study reads "not measured".
+- In `make crossed` the hold-level transient of `loops` stopped at its first step in three of the
+  ten runs (ss_hot with fast passives and ff_cold with slow passives at 20 MS/s, ff_hot with slow
+  passives at 5 MS/s), with "Timestep too small" at about 1.5e-17 s, trouble with node `vrefp`.
+  signoff voids such runs, so every `loops` row of that run read "not measured". The cause is the
+  1e9 H of the DC path (`doc/notes/amp.md`). Reduced to the operating point and the transient, the
+  three decks stopped the same way in plain ngspice. With 1e3 H for the transient they ran through,
+  while at reltol 1e-3 the one at ff_hot with slow passives, 5 MS/s, still stopped. With 10 H
+  (commit 51c7f2f) all ten runs went through.
 - `subadc_tran` gave wrong codes at ss_cold with fast passives at both rates and at ss_hot with
   fast passives at 5 MS/s (see above). No row judges it.
 - `amp_step` gave 0.190 %FS at ff_hot with slow passives and 0.113 %FS at ff_hot on 1.08 V. It has
   no row of its own. `residue_20` (0.1 %FS) is judged on `stage20`, which the study does not run.
-
-The transient was run again in plain ngspice on copies of the three decks, reduced to the operating
-point and the transient. All three stopped in the same way, and the one at ss_hot with fast passives
-also did with `method=trap`. With the two 1e9 H DC-path inductors lowered to 1e3 H before the
-transient, all three ran through at reltol 1e-4. At reltol 1e-3 two of them ran, but ff_hot with
-slow passives, 5 MS/s, still stopped at its first step. We take the cause to be the inductors'
-branch equations, which carry L over the timestep. Once the first step is cut, that term grows past
-what the solver can resolve in double precision, and each further cut makes it worse. Over 150 ns a
-1e3 H inductor with a few millivolts across it passes less than 1e-15 A, so it is still open for the
-transient. The fix we propose is to lower both inductors to 1e3 H before `tran` and restore 1e9 H
-before the reset analyses, which keeps the check at reltol 1e-4.
 
 ## Not run
 
