@@ -68,10 +68,27 @@ build/tests/reset.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
 # Everything that CI runs: every configuration in signoff/, each to its verdict, then the status
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# signoff/mdac.toml holds most of the work and ends on one long power run, so the smaller
+# configurations run beside it on two jobs, one after the other, and print their verdicts after it.
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 check: rtl gates layout merged test
-	status=0; for config in $(CONFIGS); do \
-		signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	mkdir -p build/check
+	rm -f build/check/*
+	status=0; \
+	( for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j 2 >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; \
+	done ) & \
+	side=$$!; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$side; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config did not pass"; status=1; }; \
+	done; \
+	exit $$status
 
 # RECORDED STUDIES
 # Too long for CI. Each prints its table; the figures are recorded in doc/records/.

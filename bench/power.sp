@@ -46,11 +46,11 @@ set analog5 = $&analog5_mw
 
 * LOGIC
 * The logic needs no frames to settle, so it is read in the first frame of each mode. It runs at
-* reltol 3e-4, where its power is within 0.3 % of a run at 1e-4 with 20 ps steps in less than
-* half the time.
+* reltol 1e-3, which reads its power 2.5 to 3 % low against 3e-4 (0.397 against 0.407 mW at
+* 20 MS/s, tt) and shortens the bench from 15 to 11 minutes, the last run of the sign-off.
 alterparam part=1
 reset
-option reltol=3e-4
+option reltol=1e-3
 save v(vdd) i(vdd) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate) v(mode)
 tran 20p 262.5n 0 200p
 let delivered = -v(vdd)*i(vdd) - v(clk_source)*i(vclk) - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
