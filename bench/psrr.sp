@@ -87,7 +87,7 @@ xnext_n_comparators von 0 cap_cmim w=4.47u l=4.47u
 set wr_singlescale
 set wr_vecnames
 save v(vop) v(von) v(vdd)
-tran 1n 1.55u
+tran 2n 1.55u
 linearize
 wrdata psrr.txt v(vop) v(von) v(vdd)
 .endc

@@ -33,7 +33,7 @@ The `power`, `startup` and `psrr` benches now simulate only what their figures d
 
 - `power` has two circuits in one deck, chosen by the parameter `part`. The stage with the sequencer in cosimulation gives the analog power, in one run that starts at 5 MS/s and drops `lowrate` at 100 ns, so the first frame is measured at 5 MS/s and a frame four frames after the switch at 20 MS/s. The mapped sequencer alone, as kit-cell transistors, then runs with the same clock, reset and `lowrate`, with the decisions of the 0.1 V input at the times the comparators gave them, and with copies of the first gates of the stage on each output. Each figure is the sum of the two parts.
 - `startup` holds the phases and DAC drives at their reset levels from sources, with no sequencer and no clock. The references, `vcm`, the inputs and every logic level come up with the supply.
-- `psrr` holds the phases from sources as before, with `mdac` and `amp` only. At tt without mismatch it gave 89.44 dB against 89.46 dB for the whole stage.
+- `psrr` holds the phases from sources as before, with `mdac` and `amp` only. At tt without mismatch it gave 89.44 dB against 89.46 dB for the whole stage. Its largest time step is 2 ns, which moved no sample of tt and ss_hot by more than 0.02 dB against 1 ns, in about 28 % less time.
 
 The planted cascode-shift slip of `ota` is judged by `ota_a0_typ` in `signoff/core.toml`, a DC bench of seconds. Aimed at `function_typ` it ran `stage20` once more after the whole sign-off, which took 26 minutes of wall time in CI.
 

@@ -68,7 +68,7 @@ The balance depends on the impedance that drives the inputs. With 0.35 pF per si
 
 ## Thresholds through the input network
 
-The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns). Each of the nine passes is one transient of seven frames, the first of which converts without being judged.
+The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns). Each of the eight passes is one transient of seven frames, the first of which converts without being judged. Eight halvings leave the trip point known to 0.4 mV. With nine the 16 samples at tt gave a worst error of 17.48 mV and with eight 17.38 mV, in 11 % less time.
 
 The amplifier as drawn has about 600 devices, more than the rest of the bench, and with it a sample took about 8 minutes of CPU. Against the schematic amplifier in its place, the sources moved the thresholds by less than 1 mV, and `vcmin` from 0.55 to 0.75 V moved them by less than 0.2 mV (tt, no mismatch).
 
