@@ -197,9 +197,12 @@ covers it. Figures are from the schematic.
        stage's configurations simulate the drawn cells with the parallel fingers of each device
        joined (565 instances of ``ota`` become 95), which ran ``cm_step`` in 38 % of the time
        with the same figures, and the planted cascode-shift slip is judged by a DC row of
-       ``signoff/core.toml`` instead of a ``stage20`` run after the sign-off. A clean-clone run
-       with ``JOBS=6`` on a machine loaded by other simulations took 59 minutes and 232
-       CPU-minutes; ``thresholds`` (16 samples) is the largest part, then ``stage20``.
+       ``signoff/core.toml`` instead of a ``stage20`` run after the sign-off. The two small
+       configurations run beside ``signoff/mdac.toml``, ``power`` reads the logic at reltol
+       1e-3, ``psrr`` takes steps of up to 2 ns and ``thresholds`` eight halvings. The
+       clean-clone run of commit 18eb641 took 1745 s and 170.6 CPU-minutes on 8 cores;
+       ``stage20`` (about 9 minutes a corner) and ``thresholds`` are the largest parts, and
+       ``power`` (11 minutes) is the last run.
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

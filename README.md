@@ -44,13 +44,8 @@ core.
 ## Results
 
 Every `mdac` figure below is on the drawn core, simulated from Magic's extraction with the
-parallel fingers joined (`make merged`). Two runs made them:
-
-- **CI**: `.ci/run` on a clean clone of commit 9e3c75a with `JOBS=6`, on a machine that other
-  simulations loaded at the same time. It took 3561 s and 232 CPU-minutes. Its `loops` runs
-  stopped in their hold-level transient in five of ten cases, which voided those rows there.
-- **loops**: `signoff sim signoff/mdac.toml loops` at the five corners in both modes with the
-  hold-level transient of commit 51c7f2f, which ran through in every case.
+parallel fingers joined (`make merged`). They come from `.ci/run` on a clean clone of commit
+18eb641 on an otherwise idle machine (1745 s and 170.6 CPU-minutes on 8 cores), named CI.
 
 | Row | Limit | Result | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -58,21 +53,21 @@ parallel fingers joined (`make merged`). Two runs made them:
 | Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (tt 0.045, ss_cold 0.041, ss_hot 0.061, ff_cold 0.042) | CI | missed at ff_hot |
 | Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI | missed at ff_hot |
 | Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.068 %FS | ff_hot (tt 0.035, ss_cold 0.029, ss_hot 0.044, ff_cold 0.034) | CI | met |
-| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | loops | met |
-| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | loops | met |
-| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | loops | met |
+| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | CI | met |
+| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | CI | met |
+| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | CI | met |
 | Start-up to within 5 mV, both modes | 5 us | 1.94 us | ss_cold, 5 MS/s | CI | met |
 | PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 54.8 dB | ss_hot (tt 57.5, ss_cold 56.2, ff_cold 59.0, ff_hot 59.0) | CI | met |
 | Hold-phase output noise at 100 C, an estimate | 550 uV | 558.6 uV | ff_hot (tt 524, ss_hot 533) | CI | missed at ff_hot |
-| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.5 mV | tt, sample 2 | CI | met |
-| Power at 20 MS/s, logic included | 8 mW | 2.27 mW (1.86 analog, 0.41 logic) | tt | CI | met |
-| Power at 5 MS/s, logic included | 2.5 mW | 0.989 mW (0.613 analog, 0.376 logic) | tt | CI | met |
+| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.4 mV | tt, sample 2 | CI | met |
+| Power at 20 MS/s, logic included | 8 mW | 2.26 mW (1.86 analog, 0.40 logic) | tt | CI | met |
+| Power at 5 MS/s, logic included | 2.5 mW | 0.978 mW (0.613 analog, 0.365 logic) | tt | CI | met |
 
-The design's own rows (loops): the common-mode return ratios at 1 kHz are at least 12.7 dB (cm1)
+The design's own rows (CI): the common-mode return ratios at 1 kHz are at least 12.7 dB (cm1)
 and 14.1 dB (cm2), both at ss_hot, 5 MS/s, and the reset-configuration margins at least 81.2
 degrees. The large-signal A0 is 82.5 dB at tt, 76.8 dB at ss_hot and 71.6 dB at ff_hot against the
 81.7 dB of the static budget, and that A0 is most of the 0.115 %FS at ff_hot. `cm_step` rang by at
-most 7.6 % in the hold and 2.0 % in reset (CI).
+most 7.6 % in the hold and 2.0 % in reset.
 
 The core (`signoff/core.toml`, CI): DRC clean and LVS matched for the three cells, the offsets of
 both common-mode loops within 0.002 mV, and A0 of the extracted `ota` 83.0 dB at tt but 78.0 dB at
