@@ -71,9 +71,6 @@ proc residue::figures {conversions} {
     foreach conversion $conversions {
         set worst_leftover [expr {max($worst_leftover, abs([dict get $conversion leftover]))}]
         set size [expr {abs([dict get $conversion error_pct])}]
-        if {[dict get $conversion role] in {judged full_scale}} {
-            lappend judged [dict get $conversion error_pct]
-        }
         switch [dict get $conversion role] {
             overrange {
                 set worst_overrange [expr {max($worst_overrange, $size)}]
@@ -83,9 +80,11 @@ proc residue::figures {conversions} {
             full_scale {
                 set worst [expr {max($worst, $size)}]
                 set worst_full_scale [expr {max($worst_full_scale, $size)}]
+                lappend judged [dict get $conversion error_pct]
             }
             default {
                 set worst [expr {max($worst, $size)}]
+                lappend judged [dict get $conversion error_pct]
             }
         }
     }
