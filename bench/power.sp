@@ -7,6 +7,10 @@ vdd vdd 0 {vdd}
 * part 0 is the stage with the sequencer in cosimulation, part 1 the mapped sequencer alone with
 * the same clock, reset, lowrate and decisions. Apart, neither run carries the other's devices,
 * and the logic as transistors has some 2,600 of them.
+* Three runs share this deck: the stage in both modes, then the logic at 20 MS/s, in this ngspice,
+* and the logic at 5 MS/s, the longest of the three, in a second ngspice beside it
+* (bench/beside.sh). At tt the stage takes about 3 minutes, the 5 MS/s logic about 6 and the
+* 20 MS/s logic about 2 (each on one thread).
 .if (part == 0)
 vramp ramp 0 1
 .include stage_fixture.inc
@@ -17,6 +21,30 @@ vdiff vin_diff 0 0.1
 .endif
 
 .control
+* LOGIC AT 5 MS/s
+* The second ngspice runs this deck with the variable logic5 set, and does only this part. Its
+* first frame after reset is at 5 MS/s (lowrate high), and it hands its two figures back in
+* logic5.raw. signoff writes the deck as run.sp in the run's folder, the working folder here.
+if $?logic5
+  alterparam part=1
+  reset
+  option reltol=1e-3
+  save v(vdd) i(vdd) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate)
+  + v(mode)
+  tran 20p 212.5n 0 200p
+  let delivered = -v(vdd)*i(vdd) - v(clk_source)*i(vclk) - v(rst_source)*i(vrst)
+  + - v(lowrate_source)*i(vlowrate)
+  meas tran logic5_w avg delivered from=12.5n to=212.5n
+  meas tran logic_mode5 avg v(mode) from=12.5n to=212.5n
+  set logicplot = $curplot
+  setplot new
+  let logic5_w = {$logicplot}.logic5_w
+  let logic_mode5 = {$logicplot}.logic_mode5
+  write logic5.raw logic5_w logic_mode5
+  quit
+end
+shell sh $ROOT/bench/beside.sh start run.sp logic5
+
 * STAGE
 * One run covers both modes, because the cosimulated sequencer does not start again after a
 * reset. It starts at 5 MS/s, and lowrate falls at 100 ns, so the first frame (12.55 to
@@ -44,28 +72,31 @@ let analog5_mw = analog5_w*1e3
 set analog20 = $&analog20_mw
 set analog5 = $&analog5_mw
 
-* LOGIC
-* The logic needs no frames to settle, so it is read in the first frame of each mode. It runs at
-* reltol 1e-3, which reads its power 2.5 to 3 % low against 3e-4 (0.397 against 0.407 mW at
-* 20 MS/s, tt) and shortens the bench from 15 to 11 minutes, the last run of the sign-off.
+* LOGIC AT 20 MS/s
+* The logic needs no frames to settle, so each mode is read in the first frame after reset. The
+* logic runs at reltol 1e-3, which reads its power 2.5 to 3 % low against 3e-4 (0.397 against
+* 0.407 mW at 20 MS/s, tt) and takes a quarter less time.
 alterparam part=1
+alterparam lowrate=0
 reset
 option reltol=1e-3
 save v(vdd) i(vdd) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate) v(mode)
-tran 20p 262.5n 0 200p
+tran 20p 62.5n 0 200p
 let delivered = -v(vdd)*i(vdd) - v(clk_source)*i(vclk) - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
-meas tran logic5_w avg delivered from=12.5n to=212.5n
-meas tran logic_mode5 avg v(mode) from=12.5n to=212.5n
-meas tran logic20_w avg delivered from=212.5n to=262.5n
-meas tran logic_mode20 avg v(mode) from=212.5n to=262.5n
+meas tran logic20_w avg delivered from=12.5n to=62.5n
+meas tran logic_mode20 avg v(mode) from=12.5n to=62.5n
+let logic20_mw = logic20_w*1e3
+set logic20 = $&logic20_mw
+shell sh $ROOT/bench/beside.sh wait logic5
+load logic5.raw
 
 * FIGURES
-* The stage's vectors stay with its own run, so its figures come over as variables.
+* The figures of the other runs come over as variables, and logic5.raw is the current plot.
 let analog20_mw = $analog20
 let analog5_mw = $analog5
-let logic20_mw = logic20_w*1e3
+let logic20_mw = $logic20
 let logic5_mw = logic5_w*1e3
 let p20_mw = analog20_mw + logic20_mw
 let p5_mw = analog5_mw + logic5_mw
-print analog20_mw logic20_mw p20_mw analog5_mw logic5_mw p5_mw
+print logic_mode5 analog20_mw logic20_mw p20_mw analog5_mw logic5_mw p5_mw
 .endc

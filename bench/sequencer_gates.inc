@@ -1,18 +1,19 @@
 * SEQUENCER
 * The mapped netlist runs as kit-cell transistors from vdd, with the clock, reset and lowrate of
 * the analog run. The decisions are those of its 0.1 V input (code 4, c0 to c3 high), at the
-* times that the comparators gave them there (release at 6 ns): in the 5 MS/s frame and in the
-* first 20 MS/s frame after lowrate falls, each from 0.68 ns after the strobe rise to 0.56 ns
-* after its fall.
+* time that the comparators gave them there (release at 6 ns): in the first frame after reset
+* (12.5 ns on), from 0.68 ns after the strobe rise to 0.56 ns after its fall, the strobe being
+* 21 ns into a 20 MS/s frame and 96 ns into a 5 MS/s one.
 .include ../build/synth/sequencer.spice
+.param decision = {12.5n + 21.01n + 75n*lowrate}
 vclk clk_source 0 pulse(0 {vdd} 0 80p 80p 1.4825n 3.125n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release-40p} 0 {release+40p} {vdd})
 rrst rst_source rst_n 50
-vlowrate lowrate_source 0 pwl(0 {lowrate*vdd} 100n {lowrate*vdd} 100.08n 0)
+vlowrate lowrate_source 0 {lowrate*vdd}
 rlowrate lowrate_source lowrate 50
-vdecision_high decision_high 0 pwl(0 0 108.51n 0 108.59n {vdd} 113.07n {vdd} 113.15n 0
-+ 233.5n 0 233.58n {vdd} 238.07n {vdd} 238.15n 0)
+vdecision_high decision_high 0 pwl(0 0 {decision} 0 {decision+80p} {vdd} {decision+4.56n} {vdd}
++ {decision+4.64n} 0)
 vdecision_low decision_low 0 0
 xsequencer clk rst_n lowrate decision_low decision_low decision_high decision_high decision_high decision_high
 + p1 p1e p2 p2e strobe dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
