@@ -199,10 +199,12 @@ covers it. Figures are from the schematic.
        with the same figures, and the planted cascode-shift slip is judged by a DC row of
        ``signoff/core.toml`` instead of a ``stage20`` run after the sign-off. The two small
        configurations run beside ``signoff/mdac.toml``, ``power`` reads the logic at reltol
-       1e-3, ``psrr`` takes steps of up to 2 ns and ``thresholds`` eight halvings. The
-       clean-clone run of commit 18eb641 took 1745 s and 170.6 CPU-minutes on 8 cores;
-       ``stage20`` (about 9 minutes a corner) and ``thresholds`` are the largest parts, and
-       ``power`` (11 minutes) is the last run.
+       1e-3, ``psrr`` takes steps of up to 2 ns and ``thresholds`` eight halvings. ``power``
+       runs its 5 MS/s logic in a second ngspice beside the stage and the 20 MS/s logic
+       (``bench/beside.sh``), 7 minutes instead of 11 to 15, and ``.ci/run`` counts that process
+       too. The clean-clone run of commit 7b69cf3 took 1560 s and 176.2 CPU-minutes on 8 cores;
+       ``stage20`` (about 9 minutes a corner) and ``thresholds`` (2.7 minutes a sample) are the
+       largest parts.
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

@@ -45,7 +45,7 @@ core.
 
 Every `mdac` figure below is on the drawn core, simulated from Magic's extraction with the
 parallel fingers joined (`make merged`). They come from `.ci/run` on a clean clone of commit
-18eb641 on an otherwise idle machine (1745 s and 170.6 CPU-minutes on 8 cores), named CI.
+7b69cf3 on an otherwise idle machine (1560 s and 176.2 CPU-minutes on 8 cores), named CI.
 
 | Row | Limit | Result | Where | Run | Status |
 |---|---|---|---|---|---|
