@@ -5,7 +5,7 @@ KIT_CELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all stage rtl gates layout merged test check mismatch crossed clean
+.PHONY: all stage rtl gates layout merged test check mismatch crossed tolerance plots clean
 
 # The whole stage converting at typical, with its figures
 all: stage
@@ -57,13 +57,48 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
-test: build/tests/reset.vvp
+test:
 	tclsh tests/all.tcl
-	vvp -n build/tests/reset.vvp
 
-build/tests/reset.vvp: tests/sequencer_reset_tb.sv rtl/sequencer.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# TOLERANCE STUDY
+# The stage benches run at reltol 1e-3 (their parameter tolerance). They run here at every corner
+# at that tolerance and at 1e-4, and doc/records/tolerance.md compares the two. A missed row
+# stops neither run.
+tolerance: rtl layout merged
+	-signoff sim $(CONFIG) stage20 stage5 -j $(JOBS) --out build/tolerance/bench
+	-signoff sim $(CONFIG) stage20 stage5 -j $(JOBS) --at tolerance=1e-4 --out build/tolerance/tight
+
+# DATASHEET PLOTS
+# The curves of doc/datasheet.md from one run of their benches at tt. matplotlib comes from PyPI
+# into build/venv, because the machine's Python has none.
+PLOTS_RUN := build/plots/run
+
+plots: rtl layout merged build/venv/bin/python
+	signoff sim $(CONFIG) stage20 loops noise thresholds --corner tt -j $(JOBS) --out $(PLOTS_RUN)
+	build/venv/bin/python tools/plots.py $(PLOTS_RUN) doc
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+# LOGIC TESTBENCH
+# The sequencer drives the stage model at both rates and through reset. The run ends with
+# "failures = N" and exits 0 whenever it got that far, so a count above zero is judged by the
+# logic_bench row and is never mistaken for a crash.
+LOGIC_DIR ?= build/logic
+LOGIC_SOURCES := tests/logic_tb.sv tests/sequencer_checker.sv rtl/sequencer.sv model/stage_model.sv
+
+.PHONY: logic
+logic:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -s logic_tb -o $(LOGIC_DIR)/logic_tb.vvp $(LOGIC_SOURCES)
+	vvp -n $(LOGIC_DIR)/logic_tb.vvp +stage_params=tests/cases/logic_stage_params.txt +noiseless
+
+# LOGIC LAYOUT
+# The stock OpenROAD flow on the netlist of make gates, into build/flow/, on two cores
+.PHONY: flow
+flow: gates
+	flow/run.sh
 
 # Everything that CI runs: every configuration in signoff/, each to its verdict, then the status
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -108,6 +143,31 @@ crossed: rtl layout merged
 		-j $(JOBS) --out build/studies/crossed || status=1; \
 	exit $$status
 
+
+# LINEARITY
+# DNL and INL of a 12-bit converter made of the stage model and an ideal back end, at each corner
+# on that corner's own parameters from the model bench. Outside CI; doc/records/linearity.md holds
+# the result.
+LINEARITY_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: linearity linearity_force
+linearity: $(LINEARITY_CORNERS:%=build/linearity/%.txt)
+	@for corner in $(LINEARITY_CORNERS); do \
+		printf '%-8s %s\n' $$corner "$$(tr '\n' ' ' <build/linearity/$$corner.txt)"; \
+	done
+
+build/linearity/stage_model_tb.vvp: rtl/sequencer.sv model/stage_model.sv model/stage_model_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s stage_model_tb -o $@ $^
+
+# A missed row of the model bench still leaves its parameters, and only a run that wrote none stops.
+build/linearity/%.txt: build/linearity/stage_model_tb.vvp layout merged linearity_force
+	rm -f build/linearity/$*/spec/model/$*/stage.params
+	signoff sim $(CONFIG) model --corner $* --out build/linearity/$* \
+		|| test -s build/linearity/$*/spec/model/$*/stage.params
+	vvp -n $< +test=ramp +noiseless +stage_params=build/linearity/$*/spec/model/$*/stage.params \
+		>build/linearity/$*.log
+	grep -E '^(dnl_lsb|inl_lsb|missing_codes) = ' build/linearity/$*.log >$@
 
 .DELETE_ON_ERROR:
 

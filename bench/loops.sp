@@ -109,6 +109,17 @@ let a0 = db(gain_dm)
 meas ac a0_small_db find a0 at = 1k
 meas ac ugf_ota when a0 = 0 fall = 1
 
+* RETURN RATIOS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let dm_db = db(t_dm)
+let dm_deg = 180 * cph(t_dm) / pi
+let cm1_db = db(t_cm1)
+let cm1_deg = 180 * cph(t_cm1) / pi
+let cm2_db = db(t_cm2)
+let cm2_deg = 180 * cph(t_cm2) / pi
+wrdata loops_ac.txt dm_db dm_deg cm1_db cm1_deg cm2_db cm2_deg
+
 * MARGINS
 * The output common mode reaches the pair through Cf and the floating top plates, and the
 * tail turns it into a first-stage common-mode current. That local path is positive and, with a

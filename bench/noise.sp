@@ -50,6 +50,12 @@ let op_output_dm_mv = 1000 * (v(vop) - v(von))
 let op_tail_v = v(xamp.xcore.xota.tail)
 print op_output_cm_v op_output_dm_mv op_tail_v
 noise v(vop, von) vdiff dec 20 1k 1g 1
+
+* SPECTRUM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let out_uv = 1e6 * onoise_total
 print out_uv

@@ -6,6 +6,12 @@ vdd vdd 0 {vdd}
 vramp ramp 0 1
 .param lowrate=1 release=98.5n
 
+* TOLERANCE
+* The run's reltol, against the 1e-4 of the other benches: the tolerance study (make tolerance)
+* holds every settling figure within 0.005 %FS of a run at a tenfold tighter reltol.
+.param tolerance=1e-3
+.csparam tolerance_run={tolerance}
+
 * STIMULUS
 * Two warm-up conversions (role 3, printed only) while the stage recovers from the reset state,
 * then -FS, +FS and -FS, so each full-scale step follows the other polarity.
@@ -19,6 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2)
 + v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7) v(mode) v(xdut.vgp) v(xdut.vgn) v(xdut.vcmin)
+option reltol=$&tolerance_run
 tran 200p 1110n
 
 * RESET STATE

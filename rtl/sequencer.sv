@@ -102,6 +102,7 @@ module sequencer (
   logic p1e_open;
   logic strobe_armed;
   logic p2e_open;
+  logic [5:0] captured;        // comparator outputs at the capture
   logic [2:0] count;
   logic [2:0] decision;
 
@@ -110,12 +111,14 @@ module sequencer (
       p1e_open     <= 1'b1;
       strobe_armed <= 1'b0;
       p2e_open     <= 1'b1;
+      captured     <= 6'd0;
       decision     <= 3'd0;
     end else begin
       p1e_open     <= !strobe_window;
       strobe_armed <= strobe_window;
       p2e_open     <= !read_slot;
-      if (capture_slot) decision <= count;
+      if (capture_slot) captured <= cmp;
+      decision     <= count;
     end
 
   assign p1e    = p1e_hold && p1e_open;
@@ -123,33 +126,59 @@ module sequencer (
   assign p2e    = p2e_window && p2e_open;
 
   // DECISION
-  // The number of ones is the code, so a bubble moves the code by one and never by four.
+  // The comparators resolve late in the slot before the capture, so only their outputs are
+  // registered there. A sorting network makes the thermometer code in the half slot before p2
+  // rises. It moves any bubble to the top, so the number of ones is the code, and a bubble moves
+  // the code by one and never by four.
+  function automatic logic [5:0] exchange(input logic [5:0] bits, input int upper, input int lower);
+    exchange        = bits;
+    exchange[upper] = bits[upper] | bits[lower];
+    exchange[lower] = bits[upper] & bits[lower];
+  endfunction
+
+  logic [5:0] ones;            // ones[k] when at least k + 1 comparators fired
+
+  always_comb begin
+    ones = captured;
+    ones = exchange(exchange(exchange(ones, 0, 5), 1, 3), 2, 4);
+    ones = exchange(exchange(ones, 1, 2), 3, 4);
+    ones = exchange(exchange(ones, 0, 3), 2, 5);
+    ones = exchange(exchange(exchange(ones, 0, 1), 2, 3), 4, 5);
+    ones = exchange(exchange(ones, 1, 2), 3, 4);
+  end
+
   always_comb begin
     count = 3'd0;
     for (int bit_index = 0; bit_index < 6; bit_index++)
-      count = count + {2'b00, cmp[bit_index]};
+      count = count + {2'b00, ones[bit_index]};
   end
 
   // Half k of the p side goes to vrefp for k up to the code, so D = code - 3.
-  always_comb
-    for (int half_index = 0; half_index < 7; half_index++)
-      thermometer[half_index] = half_index <= decision;
+  assign thermometer = {ones, 1'b1};
 
   // OUTPUT REGISTERS
+  // The frame end at the release starts frame 0 and ends no frame, so it counts nothing.
   logic [5:0] settle_count;
+  logic       started;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code         <= 3'd0;
       ready        <= 1'b0;
       settle_count <= 6'd0;
-    end else if (!running || mode != lowrate_sync[1] && frame_end) begin
+      started      <= 1'b0;
+    end else if (!running) begin
       ready        <= 1'b0;
       settle_count <= 6'd0;
+      started      <= 1'b0;
     end else if (frame_end) begin
-      code <= decision;
-      if (settle_count == 6'd63) ready <= 1'b1;
-      else                       settle_count <= settle_count + 6'd1;
+      code    <= decision;
+      started <= 1'b1;
+      if (!started || mode != lowrate_sync[1]) begin
+        ready        <= 1'b0;
+        settle_count <= 6'd0;
+      end else if (settle_count == 6'd63) ready <= 1'b1;
+      else                                settle_count <= settle_count + 6'd1;
     end
 
 endmodule

@@ -90,52 +90,16 @@ reason. The crossed corners are in `doc/records/crossed.md`.
 | `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
 | `make layout` | draws `ota`, `cmfb1` and `cmfb2` into `build/layout/` |
 | `make merged` | extracts the three cells with `signoff extract` and joins the parallel fingers of each device into `build/merged/`, the netlists that the stage's configurations simulate |
-| `make check` | everything that CI runs: the logic builds, the layouts, the reduction tests, the sequencer reset test and `signoff run` on every configuration in `signoff/` |
+| `make check` | everything that CI runs: the logic builds, the layouts, the reduction tests and `signoff run` on every configuration in `signoff/` |
+| `make logic` | the sequencer's self-checking testbench with the stage model in Icarus (`tests/logic_tb.sv`), both rates, resets and mode changes |
+| `make flow` | the kit's stock OpenROAD flow on the sequencer's gate netlist, slow and fast corners, into `build/flow/` (`flow/run.sh`) |
 | `make mismatch` | `stage20` over 16 fixed-seed mismatch samples at typical (`studies/mismatch.toml`), too long for CI |
 | `make crossed` | each block's shortest bench at the crossings of passives against transistors and at ff_hot on 1.08 V (`studies/crossed.toml`), outside CI |
+| `make tolerance` | `stage20` and `stage5` at every corner at their reltol of 1e-3 and at 1e-4 (`doc/records/tolerance.md`) |
+| `make linearity` | DNL and INL of a 12-bit converter from the stage model and an ideal back end at each corner (`doc/records/linearity.md`) |
+| `make plots` | the datasheet's curves from one run of their benches at tt (needs matplotlib, which it installs from PyPI into `build/venv`) |
 
 `.ci/run` installs what it needs, calls `make check` and prints its wall time and CPU time.
-
-## Ports
-
-| Port | Direction | Level | Note |
-|---|---|---|---|
-| `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for analog and logic |
-| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | run at 0.6 V; +25 mV passed at ff_hot, +-50 mV did not (design review RV1) |
-| `vrefp`, `vrefn`, `vcm` | in | 0.85, 0.35, 0.6 V | |
-| `ibias` | in | 10 uA into the pin | |
-| `clk` | in | 320 MHz at 20 MS/s | 16 slots a conversion, 64 at 5 MS/s |
-| `rst_n` | in | low holds the reset state | asynchronous assert, synchronous release |
-| `lowrate` | in | high for 5 MS/s | applied at a frame boundary, or at once in reset |
-| `vop`, `von` | out | residue, 0.6 V common mode | valid at the fall of `p2e` |
-| `p2e` | out | end of the next stage's sampling | |
-| `code[2:0]` | out | D + 3, 0 to 6 | registered once a conversion |
-| `ready` | out | low for 64 frames after reset or a mode change | the benches judge conversions from the third after reset on |
-
-## Timing
-
-One conversion is 16 slots of the 320 MHz clock at 20 MS/s and 64 slots at 5 MS/s, where both
-phases stretch to 31 slots. The table gives the 20 MS/s frame.
-
-| Signal | High during | Note |
-|---|---|---|
-| `p1` | slots 0 to 6 | bottom plates track the input |
-| `p1e` | from the `p2` fall to the middle of slot 6 | top plates held at `vcmin` |
-| `strobe` | middle of slot 6 to the end of slot 7 | the comparators fire on `strobe` AND `tpoff` |
-| capture | middle of slot 7 | decision registered one slot after the strobe |
-| `p2` | slots 8 to 14 | hold; DAC drive is the registered decision |
-| `p2e` | slot 8 to the middle of slot 14 | the residue is read as its fall begins |
-| reset | whenever `p2` is low | outputs, first-stage outputs and Miller capacitor nodes shorted pairwise |
-
-These rules hold at every corner:
-
-- `p1` and `p2` never overlap, with at least one slot between them.
-- `p1e` falls before `p1`, and `p2e` before `p2`.
-- No reference switch closes before `p2` rises, and the DAC drive never changes while `p2` is high.
-- The reset switches open only when the reference switches close.
-- The comparators fire only after the top-plate switches have opened. Their clock is the strobe
-  gated by `tpoff`, a buffered copy of the driven gate of those switches, so a decision's kickback
-  can never reach a capacitor that still tracks the input.
 
 ## Files
 
@@ -144,13 +108,15 @@ These rules hold at every corner:
 | `spice/` | one subcircuit a block: leaves `ota`, `cmfb1`, `cmfb2`, `bootstrap`, `comparator`, `ladder`; parents `amp`, `mdac`, `subadc`, `stage` |
 | `layout/` | one Magic Tcl script a drawn cell: `ota`, `cmfb1`, `cmfb2` |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model of the stage and its testbench |
+| `flow/` | the OpenROAD flow script, its settings and constraints for the sequencer |
 | `synth/` | the Yosys script that maps the sequencer to the kit's standard cells |
 | `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` or `signoff/core.toml`, and their shared fixtures |
 | `signoff/` | the configurations that CI runs, the locked limits and the pending list |
 | `studies/` | configurations of the recorded studies that are too long for CI |
 | `tools/` | Tcl reductions of the waveforms, the gate-netlist converter, the finger merge of the extracted cells and the layout picture script |
-| `tests/` | tcltest cases of the reductions, the converter and the finger merge, the sequencer's reset test, and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, records of the attempts at missed limits and of the studies, layout pictures |
+| `tests/` | tcltest cases of the reductions, the converter and the finger merge, the logic testbench, and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, design review, design notes, records of the attempts at missed limits and of the studies, plots and layout pictures |
 
 ## Sign-off
 
@@ -167,7 +133,10 @@ item is on the pending list, `signoff/pending`.
 
 - From Debian: `tcl` and `tcllib` (tcltest for the reduction tests) and `make`, installed by `.ci/run`.
 - On the machine image: ngspice 45 with its d_cosim bridge to Icarus Verilog 13, Yosys, Magic,
-  Netgen and KLayout (the layout scripts and signoff's DRC and LVS), `$PYTHON_EXE` with the
-  `klayout` module (the layout pictures), `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`.
+  Netgen and KLayout (the layout scripts and signoff's DRC and LVS), OpenROAD with
+  OpenROAD-flow-scripts in `$FLOW_HOME` (the sequencer's flow), `python3` (the datasheet table,
+  and the child-subreaper wrapper of `.ci/run`), `$PYTHON_EXE` with the `klayout` module (the
+  layout pictures), `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`.
+- From PyPI: matplotlib, for `make plots` only, into `build/venv`.
 
 Every package that the specification names was served.

@@ -1,0 +1,70 @@
+# Logic testbench notes
+
+## Design
+
+The logic testbench (`tests/logic_tb.sv`) runs the sequencer at 320 MHz with the stage model (`model/stage_model.sv`) on its `cmp` inputs, so the decisions come from the model's sub-ADC. A checker module (`tests/sequencer_checker.sv`) samples every output 200 ps after each clock edge. Every output moves only at a clock edge, so these samples see each state that the RTL takes, and the order of events inside one time step never decides a check. The checker counts failures, prints the first 20 of each rule with their time, and ends with `failures = N`.
+
+The model reads `tests/cases/logic_stage_params.txt`, whose thresholds are the ideal +-62.5, +-187.5 and +-312.5 mV, and runs with `+noiseless`, so every decision is exact. The checker keeps its own ideal comparison of the input at the strobe and holds the model's `cmp` to it.
+
+A new input is applied at each `p2` rise. The 19 inputs are the middle of every code, 5 mV on both sides of every threshold and both ends of the 1 Vpp range. The sequence is:
+
+| Step | Rate | What it shows |
+|---|---|---|
+| power-up reset, `lowrate` moved twice | | rest state, mode follows the pin in reset |
+| release, 70 frames | 20 MS/s | timing, codes, `ready` after reset |
+| `lowrate` pulse of 4 slots inside one frame | 20 MS/s | the pulse is never applied |
+| `lowrate` high in slot 5, 70 frames | 5 MS/s | mode at the frame boundary, `ready` after a mode change |
+| `lowrate` low at a `p2` rise, 70 frames | 20 MS/s | the same, changed in the hold |
+| reset in the hold, then at a falling and at a rising edge | 5 MS/s | asynchronous assert, mode in reset |
+| release, 70 frames | 5 MS/s | `ready` after reset at 5 MS/s |
+
+## Rules
+
+The frame starts at the `p1` rise. With `h` slots a phase (8 at 20 MS/s, 32 at 5 MS/s) the frame is `2h` slots long.
+
+| Rule | Fails when |
+|---|---|
+| `unknown_output` | any output is x or z, from the fourth clock of the first reset on |
+| `rest_in_reset` | an output is not at rest (`p1e` high, all else low) in reset, 100 ps after the assert or before the first frame |
+| `reset_release` | the first frame starts more than 4 rising edges after the release |
+| `frame_length` | the frame is not 16 slots at mode 0 or 64 at mode 1 |
+| `p1_slots`, `p1e_slots`, `strobe_slots`, `p2_slots`, `p2e_slots` | a phase differs from the Timing table, scaled to `h` |
+| `p1_p2_gap` | `p1` and `p2` overlap, or follow each other with less than one slot between them |
+| `p1e_before_p1`, `p2e_before_p2` | `p1` or `p2` falls before its early phase, outside reset |
+| `strobe_gated` | `strobe` is high while `p1e` is high |
+| `strobe_before_p2` | `strobe` is high in `p2` |
+| `dac_outside_p2` | `dacp` or `dacn` is not all low while `p2` is low |
+| `dac_steady` | the DAC drive moves while `p2` stays high |
+| `dac_decision` | in `p2`, `dacp` is not halves 0 to the decision, or `dacn` is not its complement (half 7 of `dacn` high) |
+| `subadc` | the number of ones of `cmp` in the capture slot is not the ideal code of the input |
+| `code` | `code` at the frame start is not the decision of the frame before |
+| `code_steady` | `code` moves inside a frame |
+| `ready` | `ready` is high in frames 0 to 63 after a release or a mode change, or low after them |
+| `mode_boundary` | `mode` moves inside a frame |
+| `mode_follows` | `mode` differs from `lowrate` three rising edges after its last move, in reset or at a frame start |
+| `coverage` | a code, a side of a threshold or a high `ready` was never judged at one of the rates, or fewer than two releases or mode changes were seen |
+| `timeout` | the sequence has not ended at 100 us of simulated time |
+
+The README's rule that the reset switches open only when the reference switches close is `dac_decision` in logic terms, because the reset is `p2` low and every decision drives at least one half of each side.
+
+## Use
+
+`make logic` compiles and runs the testbench into `build/logic/`. The `logic` bench of `signoff/mdac.toml` runs the same target into its own folder. The run exits 0 whenever it printed its count, so the `logic_bench` row judges the count, and a missing model, a missing parameter file or a compile error stops it with a non-zero exit. One run takes about 6 s.
+
+The planted fault `tests/faults/sequencer_p2_early.patch` starts `p2` one slot early. It fails `p2_slots`, `p2e_slots`, `p1_p2_gap`, `strobe_before_p2`, `dac_steady` and `dac_decision`.
+
+## Results
+
+| RTL | failures | Rules |
+|---|---|---|
+| `rtl/sequencer.sv` before the two fixes below | 161 | `ready` 160, `code` 1 |
+| `rtl/sequencer.sv` | 0 | |
+| `rtl/sequencer.sv` with the planted fault | 2335 | `p2_slots` 575, `p2e_slots` 575, `strobe_before_p2` 575, `p1_p2_gap` 288, `dac_decision` 215, `dac_steady` 107 |
+
+## Failures met
+
+- **`ready` one frame early after reset (RTL).** The frame end at the release, which only starts frame 0, increments the settling count, so `ready` rises at the start of frame 63 after a release but of frame 64 after a mode change. Fix: count no frame end until the first frame has begun (a `started` flag cleared while not running), with no other rule moved.
+- **`code` lost at a mode change (RTL).** The branch that clears `ready` at a mode change comes before the branch that registers `code`, so the last decision of the old rate never reaches `code`, and the first frame at the new rate shows the decision before it. Fix: register `code` at every frame end while running, beside the settling logic.
+- **Every sample was read as waiting for the first frame (testbench).** The frame start never set the in-frame flag. Fixed in `start_frame`.
+- **`mode_follows` failed in reset (testbench).** A `lowrate` move at a rising edge counted that edge, which the synchroniser may not have seen. An edge at the very time of a move is no longer counted.
+- **Unknowns reported on known outputs (Icarus 13).** `$isunknown` of a concatenation returned 1 with every bit known. The checker compares the reduction XOR with `1'bx` instead.
