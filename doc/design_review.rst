@@ -69,7 +69,7 @@ First review
      - The early phase p2e ends the next stage's sampling half a slot before p2 falls, and the
        residue is read there.
      - ``stage20`` reads at the p2e fall with the next-stage load switched by p2e; the ordering
-       is also checked by the logic bench (not built yet)
+       is also checked by the logic bench (``p2e_before_p2`` in ``tests/sequencer_checker.sv``)
    * - DR8
      - The CI estimate left out the second lowrate runs, the planted faults and the tolerance
        runs.
@@ -202,9 +202,10 @@ covers it. Figures are from the schematic.
        1e-3, ``psrr`` takes steps of up to 2 ns and ``thresholds`` eight halvings. ``power``
        runs its 5 MS/s logic in a second ngspice beside the stage and the 20 MS/s logic
        (``bench/beside.sh``), 7 minutes instead of 11 to 15, and ``.ci/run`` counts that process
-       too. The clean-clone run of commit 7b69cf3 took 1560 s and 176.2 CPU-minutes on 8 cores;
-       ``stage20`` (about 9 minutes a corner) and ``thresholds`` (2.7 minutes a sample) are the
-       largest parts.
+       too. ``stage20`` and ``stage5`` run at reltol 1e-3, which moved no settling figure by
+       more than 0.0003 %FS against 1e-4 (``make tolerance``). The clean-clone run of commit
+       52367ce, with the model, agreement, logic and flow benches added, took 1513 s and 176.9
+       CPU-minutes on 8 cores; ``thresholds`` (2.7 minutes a sample) is the largest part.
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

@@ -41,47 +41,47 @@ core.
 
 ![ota](doc/layout_ota.png)
 
+The ports, the timing of the phases and the two modes are given in `doc/datasheet.md`.
+
 ## Results
 
-Every `mdac` figure below is on the drawn core, simulated from Magic's extraction with the
-parallel fingers joined (`make merged`). They come from `.ci/run` on a clean clone of commit
-7b69cf3 on an otherwise idle machine (1560 s and 176.2 CPU-minutes on 8 cores), named CI.
+The datasheet, `doc/datasheet.md`, gives every row with its limit and its worst figure at each
+corner, the netlist it was simulated on, the model's parameters and the main curves. Its figures
+come from `.ci/run` on a clean clone of commit 52367ce on an otherwise idle machine (1513 s and
+176.9 CPU-minutes on 8 cores), named CI below. Every figure of the stage is simulated on the
+drawn amplifier core, from Magic's extraction with the parallel fingers joined (`make merged`).
 
-| Row | Limit | Result | Where | Run | Status |
-|---|---|---|---|---|---|
-| Stage transfer at typical, 20 MS/s (function_typ) | 0.1 %FS | 0.045 %FS | tt | CI | met |
-| Stage transfer, every corner (function) | 0.1 %FS | 0.115 %FS | ff_hot (tt 0.045, ss_cold 0.041, ss_hot 0.061, ff_cold 0.042) | CI | missed at ff_hot |
-| Full-scale residue, 20 MS/s, extracted core (residue_20) | 0.1 %FS | 0.115 %FS | ff_hot | CI | missed at ff_hot |
-| Full-scale residue, 5 MS/s (residue_5) | 0.1 %FS | 0.068 %FS | ff_hot (tt 0.035, ss_cold 0.029, ss_hot 0.044, ff_cold 0.034) | CI | met |
-| Differential loop margin (pm_dm), both modes | 55 deg | 64.9 deg | ff_hot, 20 MS/s | CI | met |
-| First-stage common-mode margin (pm_cm1), both modes | 55 deg | 71.0 deg | ff_hot, 20 MS/s | CI | met |
-| Output common-mode margin (pm_cm2), both modes | 55 deg | 60.0 deg | ss_hot, 5 MS/s | CI | met |
-| Start-up to within 5 mV, both modes | 5 us | 1.94 us | ss_cold, 5 MS/s | CI | met |
-| PSRR at 1 MHz, 16 mismatch samples a corner | 45 dB | 54.8 dB | ss_hot (tt 57.5, ss_cold 56.2, ff_cold 59.0, ff_hot 59.0) | CI | met |
-| Hold-phase output noise at 100 C, an estimate | 550 uV | 558.6 uV | ff_hot (tt 524, ss_hot 533) | CI | missed at ff_hot |
-| Sub-ADC threshold error, 16 mismatch samples | 40 mV | 17.4 mV | tt, sample 2 | CI | met |
-| Power at 20 MS/s, logic included | 8 mW | 2.26 mW (1.86 analog, 0.40 logic) | tt | CI | met |
-| Power at 5 MS/s, logic included | 2.5 mW | 0.978 mW (0.613 analog, 0.365 logic) | tt | CI | met |
+Met at every corner (CI): `residue_5` (0.068 %FS at ff_hot), the three phase margins (60.0 deg
+at worst, cm2 at ss_hot and 5 MS/s), `startup` (1.94 us), `psrr` over 16 mismatch samples a
+corner (54.8 dB), `thresholds` over 16 samples (17.4 mV), power at tt (2.33 mW at 20 MS/s and
+1.04 mW at 5 MS/s, the logic included), the model's agreement with the transistors (0.0047 %FS
+at worst against 0.02), the model's SNDR (64.1 dB at worst, a stretch row), the logic testbench (0
+failures) and the sequencer's routed timing (setup slack 0.013 ns, hold 0.073 ns, no routing or
+DRC violation).
 
-The design's own rows (CI): the common-mode return ratios at 1 kHz are at least 12.7 dB (cm1)
-and 14.1 dB (cm2), both at ss_hot, 5 MS/s, and the reset-configuration margins at least 81.2
-degrees. The large-signal A0 is 82.5 dB at tt, 76.8 dB at ss_hot and 71.6 dB at ff_hot against the
-81.7 dB of the static budget, and that A0 is most of the 0.115 %FS at ff_hot. `cm_step` rang by at
-most 7.6 % in the hold and 2.0 % in reset.
+Missed, each in `signoff/pending` with its reason and attempts:
 
-The core (`signoff/core.toml`, CI): DRC clean and LVS matched for the three cells, the offsets of
-both common-mode loops within 0.002 mV, and A0 of the extracted `ota` 83.0 dB at tt but 78.0 dB at
-ss_hot and 72.0 dB at ff_hot against 81.7 dB. The planted layout slip (a cmfb1 finger pair
-swapped) is caught by LVS. The planted cascode-shift slip drops `ota_a0` by about 17 dB, which
-`ota_a0_typ` catches; `ota_a0` itself already misses at the hot corners, so that catch is a
-listed miss.
+- `function` and `residue_20` at ff_hot: 0.115 %FS, most of it the static error of A0 = 71.6 dB
+  (0.061 %FS at worst at the other corners). The model gives the same at ff_hot (`model_residue`
+  0.108 %FS).
+- `noise` at ff_hot: 558.6 uV against 550.
+- A0 of the extracted `ota` in `signoff/core.toml`: 78.0 dB at ss_hot and 72.0 dB at ff_hot
+  against the static budget's 81.7 dB.
+
+The core (`signoff/core.toml`, CI) is DRC clean and LVS matched for its three cells. Of the
+planted faults, the cmfb1 finger swap is caught by LVS, the cascode shift by `ota_a0_typ`, the
+sequencer's early `p2` by `logic_bench`, and a starved second stage by `model_residue_typ` (the
+model's error at tt rises from 0.045 to 0.466 %FS).
 
 Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`) the stage's error
 reaches 2.5 %FS, nearly all of it the amplifier's offset, and about that offset 0.134 %FS in the
-worst of three samples that miss 0.1 %FS.
+worst of three samples that miss 0.1 %FS. The crossed corners of passives against transistors are
+in `doc/records/crossed.md`. The stage benches run at reltol 1e-3, which moved no settling figure
+by more than 0.0003 %FS against 1e-4 (`make tolerance`, `doc/records/tolerance.md`).
 
-Every row that is not met, and every part that is not built, is in `signoff/pending` with its
-reason. The crossed corners are in `doc/records/crossed.md`.
+The power bench simulates the gate netlist of `make gates`, and the flow places and routes that
+same netlist. `doc/notes/flow.md` lists the cells that the flow adds or resizes, which the power
+bench does not simulate.
 
 ## Use
 

@@ -68,3 +68,14 @@ The planted fault `tests/faults/sequencer_p2_early.patch` starts `p2` one slot e
 - **Every sample was read as waiting for the first frame (testbench).** The frame start never set the in-frame flag. Fixed in `start_frame`.
 - **`mode_follows` failed in reset (testbench).** A `lowrate` move at a rising edge counted that edge, which the synchroniser may not have seen. An edge at the very time of a move is no longer counted.
 - **Unknowns reported on known outputs (Icarus 13).** `$isunknown` of a concatenation returned 1 with every bit known. The checker compares the reduction XOR with `1'bx` instead.
+- **Setup miss from the comparators (RTL).** The routed sequencer missed setup by 0.54 ns at the
+  slow corner (`doc/notes/flow.md`): the comparator outputs arrive up to 2.2 ns after the falling
+  edge of the strobe, and the ones count into the `decision` register at the next falling edge
+  took 1.56 ns of the 0.9 ns left. Fix: only the six comparator outputs are registered at the
+  capture (`captured`), a sorting network of depth five makes the DAC's thermometer code from them
+  in the half period before the `p2` rise, and the binary decision follows at the next falling
+  edge. Setup is met by 0.013 ns, and the testbench gives 0 failures, and 2335 with the planted
+  fault, as before. The seven registers
+  that the fix and the `ready` fix add (`captured` and `started`) raise the logic's power from
+  0.399 to 0.466 mW at 20 MS/s and from 0.365 to 0.428 mW at 5 MS/s (`power` in the clean-clone
+  CI run of 52367ce), all of it clock load at 320 MHz.
