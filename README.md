@@ -88,7 +88,7 @@ bench does not simulate.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 10 minutes) |
+| `make` | builds the sequencer for d_cosim and converts the `stage20` input sequence with the whole stage at typical, printing every conversion and the figures (about 5 minutes) |
 | `make layout` | draws `ota`, `cmfb1` and `cmfb2` into `build/layout/` |
 | `make merged` | extracts the three cells with `signoff extract` and joins the parallel fingers of each device into `build/merged/`, the netlists that the stage's configurations simulate |
 | `make check` | everything that CI runs: the logic builds, the layouts, the reduction tests and `signoff run` on every configuration in `signoff/` |
