@@ -24,7 +24,7 @@ proc loop_table {name body {sign 1}} {
     }
     set path [makeFile {} $name]
     synthetic::write $path {frequency loop_db loop_deg forward_db unit_ff} $rows
-    return [model_params::read_table $path {loop_db loop_deg forward_db unit_ff}]
+    return [waveform::read $path {loop_db loop_deg forward_db unit_ff} scale]
 }
 
 # T0 / ((1 + j f / f1) (1 + j f / f2)) as real and imaginary parts
@@ -47,7 +47,7 @@ proc transfer_table {name gain} {
     }
     set path [makeFile {} $name]
     synthetic::write $path {v-sweep vout_dm} $rows
-    return [model_params::read_table $path {vout_dm}]
+    return [waveform::read $path {vout_dm} scale]
 }
 
 # Full-scale holds of 50 ns each: p1e falls at 20.3 ns, p2e is high from 25 ns to its fall at
@@ -177,19 +177,19 @@ test model-offset-sign {errors of -0.2 and -0.4 mV are an offset of -0.3 mV} -bo
 
 # BAD INPUT
 test model-missing-table {a missing table stops with its name} -body {
-    model_params::read_table [file join $here cases no_such_loop.txt] {loop_db}
+    waveform::read [file join $here cases no_such_loop.txt] {loop_db} scale
 } -returnCodes error -match glob -result {*no_such_loop.txt is missing*}
 
 test model-garbled-table {a short row stops with its line} -body {
-    model_params::read_table [file join $here cases model_loop_garbled.txt] {loop_db loop_deg forward_db unit_ff}
+    waveform::read [file join $here cases model_loop_garbled.txt] {loop_db loop_deg forward_db unit_ff} scale
 } -returnCodes error -match glob -result {*model_loop_garbled.txt, line 3*}
 
 test model-nan-table {a nan stops} -body {
-    model_params::read_table [file join $here cases model_loop_nan.txt] {loop_db loop_deg forward_db unit_ff}
+    waveform::read [file join $here cases model_loop_nan.txt] {loop_db loop_deg forward_db unit_ff} scale
 } -returnCodes error -match glob -result {*model_loop_nan.txt, line 3*not a number*}
 
 test model-missing-column {a loop table without its phase stops} -body {
-    model_params::read_table [file join $here cases model_loop_missing_column.txt] {loop_db loop_deg forward_db unit_ff}
+    waveform::read [file join $here cases model_loop_missing_column.txt] {loop_db loop_deg forward_db unit_ff} scale
 } -returnCodes error -match glob -result {*has no column loop_deg*}
 
 test model-noise-missing {a noise run that printed nothing gives no parameters} -body {

@@ -83,8 +83,8 @@ proc model_bench::printed {text name deck} {
 # BLOCK RUNS
 proc model_bench::parameters {folder} {
     simulate loop $folder
-    set loop [model_params::read_table [file join $folder loop.txt] {loop_db loop_deg forward_db unit_ff}]
-    set transfer [model_params::read_table [file join $folder transfer.txt] {vout_dm}]
+    set loop [waveform::read [file join $folder loop.txt] {loop_db loop_deg forward_db unit_ff} scale]
+    set transfer [waveform::read [file join $folder transfer.txt] {vout_dm} scale]
     simulate step $folder
     set step [waveform::read [file join $folder step.txt] $residue::columns]
     set noise [printed [simulate noise $folder] out_uv noise]

@@ -2,66 +2,6 @@ source [file join [file dirname [file normalize [info script]]] residue.tcl]
 
 namespace eval model_params {}
 
-# READ
-# ngspice's wrdata with wr_singlescale and wr_vecnames: a header line, then one row a point. The
-# first column is the scale (frequency, time or the swept source), whatever its name.
-proc model_params::read_table {path columns} {
-    if {![file readable $path]} {
-        error "table $path is missing or unreadable"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[llength $lines] < 3} {
-        error "table $path is empty or holds fewer than two rows"
-    }
-    set names {}
-    foreach word [regexp -all -inline {\S+} [lindex $lines 0]] {
-        regsub {^v\((.*)\)$} [string tolower $word] {\1} word
-        lappend names $word
-    }
-    set names [lreplace $names 0 0 scale]
-    foreach column $columns {
-        if {$column ni $names} {
-            error "table $path has no column $column (it has: [join [lrange $names 1 end] {, }])"
-        }
-    }
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "table $path, line $number: [llength $fields] fields where the header has [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "table $path, line $number: '$field' is not a number"
-            }
-            dict lappend table $name $field
-        }
-    }
-    return $table
-}
-
-# Linear interpolation of a column at one scale value, the scale rising.
-proc model_params::at {table column where} {
-    set scale [dict get $table scale]
-    set values [dict get $table $column]
-    foreach x0 [lrange $scale 0 end-1] x1 [lrange $scale 1 end] y0 [lrange $values 0 end-1] y1 [lrange $values 1 end] {
-        if {$x0 <= $where && $where <= $x1} {
-            if {$x1 == $x0} {
-                return $y1
-            }
-            return [expr {$y0 + ($y1 - $y0) * ($where - $x0) / ($x1 - $x0)}]
-        }
-    }
-    error "$where lies outside the table's scale"
-}
-
 # LOOP
 # The crossover is the first fall of the loop gain through 0 dB, interpolated in log frequency,
 # and the phase there comes from the same interpolation.
@@ -226,7 +166,7 @@ proc model_params::reduce {loop transfer step noise_uv} {
         slew_v_per_us [slew $step] \
         offset_mv [offset $step] \
         noise_uv $noise_uv \
-        cs_ff [expr {8.0 * [at $loop unit_ff 1e6]}]]
+        cs_ff [expr {8.0 * [waveform::value $loop unit_ff 1e6 scale]}]]
 }
 
 # The ladder's differential thresholds at the nominal 0.5 V reference span, lowest first.

@@ -2,8 +2,10 @@ namespace eval waveform {}
 
 # READ
 # The file is ngspice's wrdata output with wr_singlescale and wr_vecnames set: one header line of
-# vector names, then one row of numbers a time point. Names are taken in lower case without v().
-proc waveform::read {path columns} {
+# vector names, then one row of numbers a point. Names are taken in lower case without v(). The
+# first column is the sweep's scale. A transient names it time; for another sweep (frequency, a
+# swept source) give the name to file it under, such as scale.
+proc waveform::read {path columns {scale time}} {
     if {![file readable $path]} {
         error "waveform file $path is missing or unreadable"
     }
@@ -21,7 +23,10 @@ proc waveform::read {path columns} {
         regsub {^v\((.*)\)$} [string tolower $word] {\1} word
         lappend names $word
     }
-    foreach column [list time {*}$columns] {
+    if {$scale ne "time"} {
+        set names [lreplace $names 0 0 $scale]
+    }
+    foreach column [list $scale {*}$columns] {
         if {$column ni $names} {
             error "waveform file $path has no column $column (it has: [join $names {, }])"
         }
@@ -41,28 +46,29 @@ proc waveform::read {path columns} {
             error "waveform file $path, line $number: [llength $fields] fields where the header has $width"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                || [string match -nocase *inf* $field]} {
                 error "waveform file $path, line $number: '$field' is not a number"
             }
             dict lappend table $name $field
         }
-        set time [lindex $fields [lsearch -exact $names time]]
-        if {$time < $previous} {
-            error "waveform file $path, line $number: time runs backwards"
+        set point [lindex $fields [lsearch -exact $names $scale]]
+        if {$point < $previous} {
+            error "waveform file $path, line $number: $scale runs backwards"
         }
-        set previous $time
+        set previous $point
     }
     return $table
 }
 
 # SAMPLE
-# Linear interpolation of a column at one time, by bisection on the time column.
-proc waveform::value {table column time} {
-    set times [dict get $table time]
+# Linear interpolation of a column at one point of the scale, by bisection on the scale column.
+proc waveform::value {table column time {scale time}} {
+    set times [dict get $table $scale]
     set values [dict get $table $column]
     set last [expr {[llength $times] - 1}]
     if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
-        error "time $time lies outside the waveform"
+        error "$scale $time lies outside the waveform"
     }
     set low 0
     set high $last
