@@ -12,8 +12,9 @@ proc model_bench::environment {name} {
 }
 
 # DECKS
-# A deck of bench/model gets the corner's header and the bench's cells after its title line, and
-# its own includes are written out in place, because it runs in the bench's folder. The sequencer
+# A deck of bench/ (named without .sp, such as model/loop) gets the corner's header and the
+# bench's cells after its title line, and its own includes are written out in place, because it
+# runs in the bench's folder. The sequencer
 # runs from a build of its own there: ngspice lowers the case of a path in sim_args, so a short
 # relative one is given.
 proc model_bench::expand {path} {
@@ -34,7 +35,7 @@ proc model_bench::expand {path} {
 
 proc model_bench::write_deck {name folder} {
     variable root
-    set lines [expand [file join $root bench model $name.sp]]
+    set lines [expand [file join $root bench $name.sp]]
     set text [list [lindex $lines 0] \
         ".include \"[environment SIGNOFF_HEADER]\"" \
         ".include \"[environment SIGNOFF_NETLIST]\""]
@@ -43,7 +44,7 @@ proc model_bench::write_deck {name folder} {
         exec iverilog -g2012 -s sequencer_cosim -o [file join $folder sequencer.vvp] \
             [file join $root rtl sequencer.sv] >& [file join $folder sequencer_iverilog.log]
     }
-    set deck [file join $folder $name.sp]
+    set deck [file join $folder [file tail $name].sp]
     set handle [open $deck w]
     puts $handle [join $text \n]
     close $handle
@@ -53,7 +54,7 @@ proc model_bench::write_deck {name folder} {
 # Any ngspice error voids the run, as in signoff's own decks.
 proc model_bench::simulate {name folder} {
     set deck [write_deck $name $folder]
-    set log [file join $folder $name.log]
+    set log [file join $folder [file tail $name].log]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $deck >& $log}]
@@ -82,12 +83,12 @@ proc model_bench::printed {text name deck} {
 
 # BLOCK RUNS
 proc model_bench::parameters {folder} {
-    simulate loop $folder
+    simulate model/loop $folder
     set loop [waveform::read [file join $folder loop.txt] {loop_db loop_deg forward_db unit_ff} scale]
     set transfer [waveform::read [file join $folder transfer.txt] {vout_dm} scale]
-    simulate step $folder
-    set step [waveform::read [file join $folder step.txt] $residue::columns]
-    set noise [printed [simulate noise $folder] out_uv noise]
+    simulate amp_step $folder
+    set step [waveform::read [file join $folder amp_step.txt] $residue::columns]
+    set noise [printed [simulate model/noise $folder] out_uv noise]
 
     set parameters [model_params::reduce $loop $transfer $step $noise]
     dict set parameters temp_c [environment SIGNOFF_TEMP]
@@ -132,7 +133,7 @@ proc model_bench::model_figures {folder tests} {
 
 # TRANSISTOR STAGE
 proc model_bench::stage_figures {folder} {
-    simulate stage_steps $folder
+    simulate model/stage_steps $folder
     set table [waveform::read [file join $folder stage_steps.txt] $residue::columns]
     set conversions [residue::conversions $table]
     foreach conversion $conversions {

@@ -34,8 +34,8 @@ The hold is stepped every 78.125 ps, a twentieth of half a slot, so the `p2e` fa
 | `crossover_mhz` | MHz | `loop.sp`: first 0 dB fall of the loop gain |
 | `phase_margin_deg` | deg | `loop.sp`, printed only |
 | `pole2_mhz` | MHz | `crossover * tan(margin)`, the second pole of a two-pole loop with the same crossover and margin |
-| `slew_v_per_us` | V/us | `bench/model/step.sp`: steepest slope over 0.5 ns between 10 and 90 % of each full-scale hold, the slower polarity |
-| `offset_mv` | mV | `step.sp`: mean error of the two full-scale holds at the output |
+| `slew_v_per_us` | V/us | `bench/amp_step.sp`: steepest slope over 0.5 ns between 10 and 90 % of each full-scale hold, the slower polarity |
+| `offset_mv` | mV | `amp_step.sp`: mean error of the two full-scale holds at the output |
 | `noise_uv` | uV rms | `bench/model/noise.sp`: hold-phase output noise, 1 kHz to 1 GHz, at the corner's temperature |
 | `cs_ff` | fF | `loop.sp`: eight of the MDAC's 125 fF halves at the corner's MIM, at 1 MHz |
 | `temp_c` | C | the corner |
@@ -43,11 +43,11 @@ The hold is stepped every 78.125 ps, a twentieth of half a slot, so the `p2e` fa
 
 The model stops with a non-zero exit and names the parameter and the file when a value is missing or is not a finite number. Lines with other names are ignored.
 
-The decks are short copies of the judged `loops`, `amp_step` and `noise` benches on the same hold network (`bench/amp_fixture.inc`). `loop.sp` leaves out the common-mode loops, the reset configuration and the hold-level transient, and `step.sp` has the stimulus of `amp_step`, two warm-up conversions and one full-scale hold of each polarity. The thresholds are ideal because the `thresholds` bench costs 1.5 minutes a sample; the full-scale steps do not depend on them.
+The step run is the judged `amp_step` deck itself, with its two warm-up conversions and one full-scale hold of each polarity. `bench/model/loop.sp` and `bench/model/noise.sp` are short copies of the judged `loops` and `noise` benches on the same hold network (`bench/amp_fixture.inc`); `loop.sp` leaves out the common-mode loops, the reset configuration and the hold-level transient. The thresholds are ideal because the `thresholds` bench costs 1.5 minutes a sample; the full-scale steps do not depend on them.
 
 ## Benches
 
-`tools/model_bench.tcl` is the command of both benches. It writes each deck of `bench/model/` into the bench's folder with the corner's header and the bench's cells, runs ngspice on one thread, reduces the results with `tools/model_params.tcl`, writes `stage.params` and runs `model/stage_model_tb.sv`: the full-scale steps without noise and, in `model`, the sine with both noise sources.
+`tools/model_bench.tcl` is the command of both benches. It writes each of its decks (`bench/model/` and `bench/amp_step.sp`) into the bench's folder with the corner's header and the bench's cells, runs ngspice on one thread, reduces the results with `tools/model_params.tcl`, writes `stage.params` and runs `model/stage_model_tb.sv`: the full-scale steps without noise and, in `model`, the sine with both noise sources.
 
 | Bench | Prints | Rows |
 |---|---|---|
@@ -94,8 +94,8 @@ At every corner the model's hold has settled to within 0.001 %FS of its final va
 - **Slow integration.** Fourth-order Runge-Kutta at 20 ps took 35 s for the sine. The exact transition matrix at 78 ps takes 6 s and gives the same figures.
 - **Feedback factor without the gate.** The ratio of the top plates to the outputs gave beta = 0.195, which leaves out the input pair's gate capacitance. beta is now the loop gain over the gate-to-output gain.
 - **Feedback factor at the wrong frequency.** Read at 1 MHz, that ratio gave 0.224. Between 10 kHz and 10 MHz it moves by up to 3 dB, while the stage's static error (0.0237 %FS of gain error at tt in `stage20`) matches the 1 kHz ratio, 0.156. beta is read at 1 kHz.
-- **Offset missing.** With A0 and beta alone the model gave 0.024 %FS at tt against 0.045 for the stage. Every conversion of `stage20` carries about +0.021 %FS of offset as well (`offset_pct`), and the amplifier's own step run shows the same. The model takes that offset from `step.sp`.
+- **Offset missing.** With A0 and beta alone the model gave 0.024 %FS at tt against 0.045 for the stage. Every conversion of `stage20` carries about +0.021 %FS of offset as well (`offset_pct`), and the amplifier's own step run shows the same. The model takes that offset from the `amp_step` run.
 - **Transistor deck too short.** The fourth read of `stage_steps.sp` falls at 301.6 ns, so the run went to 305 ns. With five conversions it goes to 355 ns.
-- **One warm-up conversion in the step run.** At ss_hot the first full-scale hold after a single warm-up conversion was 0.23 %FS off, and the offset taken from it was 1.1 mV. `step.sp` has the two warm-up conversions of `amp_step`.
+- **One warm-up conversion in the step run.** At ss_hot the first full-scale hold after a single warm-up conversion was 0.23 %FS off, and the offset taken from it was 1.1 mV. The step run is `amp_step` with its two warm-up conversions.
 - **Stage read during the common-mode recovery.** At ss_hot the first sampling after the reset state pulls vcmin from 0.668 to 0.52 V, and it takes about 500 ns to come back. The stage's third and fourth conversions read 0.022 %FS against 0.054 for the model. The transistor deck now judges the fourth and fifth conversions, after three at full scale.
 - **Agreement over its CPU budget.** Judging the fifth and sixth conversions after four warm-up conversions took 375 CPU-seconds at tt. The +0.25 V warm-up was dropped and `agreement` no longer runs the sine.
