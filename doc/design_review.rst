@@ -205,8 +205,10 @@ covers it. Figures are from the schematic.
        too. ``stage20`` and ``stage5`` run at reltol 1e-3, which moved no settling figure by
        more than 0.0003 %FS against 1e-4 (``make tolerance``). The clean-clone run of commit
        52367ce, with the model, agreement, logic and flow benches added, took 1513 s and 176.9
-       CPU-minutes on 8 cores, and that of c121b34 (documents and ``.ci/run`` only) 1654 s and
-       194.9; ``thresholds`` (2.7 minutes a sample) is the largest part.
+       CPU-minutes on 8 cores, that of c121b34 (documents and ``.ci/run`` only) 1654 s and
+       194.9, and that of 4bbe74c (the same figures) 1956 s and 232.0, so the aim is not held
+       against the machine's spread (``ci_time`` in ``signoff/pending``); ``thresholds`` (2.7
+       minutes a sample) is the largest part.
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

@@ -49,7 +49,9 @@ The datasheet, `doc/datasheet.md`, gives every row with its limit and its worst 
 corner, the netlist it was simulated on, the model's parameters and the main curves. Its figures
 come from `.ci/run` on a clean clone of commit 52367ce on an otherwise idle machine (1513 s and
 176.9 CPU-minutes on 8 cores), named CI below. The same run of c121b34, which changed only the
-documents and `.ci/run`, gave the same figures in 1654 s and 194.9 CPU-minutes. Every figure of the stage is simulated on the
+documents and `.ci/run`, gave the same figures in 1654 s and 194.9 CPU-minutes, and the run of
+4bbe74c, whose changes to the model's reductions moved no figure, in 1956 s and 232.0, over CI's
+aim of 30 minutes and 200 CPU-minutes (the `ci_time` row of `signoff/pending`). Every figure of the stage is simulated on the
 drawn amplifier core, from Magic's extraction with the parallel fingers joined (`make merged`).
 
 Met at every corner (CI): `residue_5` (0.068 %FS at ff_hot), the three phase margins (60.0 deg
