@@ -63,7 +63,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2)
 + v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7) v(tp) v(tn) v(vcmin)
-tran 50p 250n
+* Steps of up to 200 ps: against 50 ps the model's slew rate at tt read 0.1 % lower and its
+* full-scale error 0.0001 %FS higher.
+tran 200p 250n
 let op_top_p = v(tp)[0]
 let op_top_n = v(tn)[0]
 let op_vcmin = v(vcmin)[0]

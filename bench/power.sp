@@ -4,8 +4,9 @@ power: supply, reference, bias and pin power in both modes, the logic as kit-cel
 vdd vdd 0 {vdd}
 
 * TWO CIRCUITS
-* part 0 is the stage with the sequencer in cosimulation, part 1 the mapped sequencer alone with
-* the same clock, reset, lowrate and decisions. Apart, neither run carries the other's devices,
+* part 0 is the stage with the sequencer in cosimulation on a digital clock, part 1 the mapped
+* sequencer alone, with its clock pin driven at the same rate and the same reset, lowrate and
+* decisions; the clock's pin power is counted there. Apart, neither run carries the other's devices,
 * and the logic as transistors has some 2,600 of them.
 * Three runs share this deck: the stage in both modes, then the logic at 20 MS/s, in this ngspice,
 * and the logic at 5 MS/s, the longest of the three, in a second ngspice beside it
@@ -54,15 +55,14 @@ shell sh $ROOT/bench/beside.sh start run.sp logic5
 * for the first pause of any run. The run resumes from the same point, and the 5 MS/s frame
 * reads the same power as a run without the pause.
 save v(vdd) i(vdd) v(refp_source) i(brefp_source) v(refn_source) i(brefn_source) v(cm_source)
-+ i(bcm_source) v(ibias) v(clk_source) i(vclk) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate)
-+ v(mode)
++ i(bcm_source) v(ibias) v(rst_source) i(vrst) v(lowrate_source) i(vlowrate) v(mode)
 stop when time = 100n
 tran 20p 462.5n 0 200p
 alter vlowrate dc = 0
 resume
 let delivered = -v(vdd)*i(vdd) - v(refp_source)*i(brefp_source) - v(refn_source)*i(brefn_source)
-+ - v(cm_source)*i(bcm_source) + v(ibias)*(10u - v(ibias)/10meg) - v(clk_source)*i(vclk)
-+ - v(rst_source)*i(vrst) - v(lowrate_source)*i(vlowrate)
++ - v(cm_source)*i(bcm_source) + v(ibias)*(10u - v(ibias)/10meg) - v(rst_source)*i(vrst)
++ - v(lowrate_source)*i(vlowrate)
 meas tran analog5_w avg delivered from=12.5n to=212.5n
 meas tran mode5 avg v(mode) from=12.5n to=212.5n
 meas tran analog20_w avg delivered from=412.5n to=462.5n

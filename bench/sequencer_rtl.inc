@@ -1,12 +1,26 @@
+* CLOCK
+* 320 MHz, rising at 0 and every 3.125 ns, straight into the logic. As an analog pulse through a
+* bridge, each edge put a breakpoint and a run of short steps into the whole stage, about a quarter
+* of a stage20 run's iterations. With this clock and the 200 ps below, the settling figures of
+* stage20 and stage5 at tt moved by less than 0.0002 %FS.
+vclock_control clock_control 0 0
+aclock clock_control d_clk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[320e6 320e6] duty_cycle=0.5 init_phase=180
+
 * SEQUENCER
-abridge_in [clk rst_n lowrate c5 c4 c3 c2 c1 c0]
-+ [d_clk d_rst_n d_lowrate d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] logic_in
+abridge_in [rst_n lowrate c5 c4 c3 c2 c1 c0]
++ [d_rst_n d_lowrate d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 asequencer [d_clk d_rst_n d_lowrate d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [d_p1 d_p1e d_p2 d_p2e d_strobe d_dacp7 d_dacp6 d_dacp5 d_dacp4 d_dacp3 d_dacp2 d_dacp1 d_dacp0
 + d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2 d_dacn1 d_dacn0 d_code2 d_code1 d_code0 d_ready d_mode]
 + null sequencer
-.model sequencer d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* Every output of the logic follows its clock edge by 200 ps, about the clock-to-output delay of the
+* kit's dfrbpq_1 at typical under a light load (0.16 to 0.26 ns). d_cosim cannot take back an
+* output that falls inside a time step, so a step must never end more than this delay after one:
+* the stage decks step by at most 200 ps. With 10 ps a stage20 run on this clock reported a
+* "time reversal" of the logic 11 to 15 times.
+.model sequencer d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 * Outputs are unknown until the logic has seen its first clock edges in reset. Each bridge shows an
 * unknown as the level that reset gives within three cycles, every output but p1e, p2e_b and mode
 * low.

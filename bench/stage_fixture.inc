@@ -12,9 +12,8 @@ ccm vcm 0 50p
 ibias_source 0 ibias 10u
 ribias ibias 0 10meg
 
-* CLOCK AND CONTROL PINS
-vclk clk_source 0 pulse(0 {vdd} 0 80p 80p 1.4825n 3.125n)
-rclk clk_source clk 50
+* CONTROL PINS
+* The 320 MHz clock is digital, in sequencer_rtl.inc, the only block that it drives here.
 vrst rst_source 0 pwl(0 0 {release-40p} 0 {release+40p} {vdd})
 rrst rst_source rst_n 50
 vlowrate lowrate_source 0 {lowrate*vdd}

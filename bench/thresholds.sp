@@ -74,14 +74,15 @@ let high = ideal + 0.05
 let bad = 0
 
 * BISECTION
-* Eight halvings take the 100 mV bracket to 0.4 mV. A trip point outside the
-* bracket ends at its edge, 50 mV from ideal.
+* Six halvings take the 100 mV bracket to 1.6 mV, and the trip point read is the bracket's middle,
+* within 0.8 mV of the true one against the row's 40 mV. A trip point outside the bracket ends at
+* its edge, 50 mV from ideal.
 * Frame 0 of each pass converts without being judged. A comparator's tail starts from the
 * operating point there and from its last reset in every later frame, and the kick differs
 * between the two.
 let guess = ideal
 let step = 0
-while step < 8
+while step < 6
   let k = 0
   while k < 6
     let guess[k] = (low[k] + high[k]) / 2
