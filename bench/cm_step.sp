@@ -45,7 +45,8 @@ Xamp vdd 0 tp tn vop von vcm vcmin ibias lowrate rst amp
 
 .control
 save v(vop) v(von) v(xamp.xcore.xp) v(xamp.xcore.xn)
-* Steps of up to 200 ps: the ringing figures read within 0.005 points of steps of 50 ps at tt.
+* Steps of up to 200 ps: the ringing figures read within 0.011 points of steps of 50 ps at every
+* corner.
 tran 200p 400n
 let output_cm = (v(vop) + v(von)) / 2
 let first_cm = (v(xamp.xcore.xp) + v(xamp.xcore.xn)) / 2

@@ -6,7 +6,7 @@ amp loop gains on the stage's own network, in the hold and in the reset configur
 * Every loop is opened with Middlebrook's double injection: a series voltage probe and a
 * shunt current probe at the break, one AC run each, combined as
 * T = (Tv*Ti - 1) / (Tv + Ti + 2). This holds when both sides of the break load each other.
-* 20 points a decade place each crossing within 0.05 degrees of a run at 40.
+* 20 points a decade read every margin within 0.07 degrees of 40 points a decade, at every corner.
 
 .param hold = 1
 
@@ -167,7 +167,7 @@ meas ac loop_gain_dm_db find loop_dm at = 1k
 * The inputs sit on the inductors at DC, so the amplifier is open loop there. A0 is the output
 * swing of 1 V differential (0.25 V a side) over the input step that produces it. The p input
 * faces vop through Cf, so the output falls as vofs rises.
-* Steps of 10 uV read A0 0.03 dB below steps of 2 uV (82.44 against 82.46 dB at tt).
+* Steps of 10 uV read A0 up to 0.07 dB below steps of 2 uV (82.85 against 82.92 dB at ss_cold).
 dc vofs -2m 2m 10u
 let vout_dm = v(vop) - v(von)
 let vin_low = 1

@@ -87,8 +87,8 @@ xnext_n_comparators von 0 cap_cmim w=4.47u l=4.47u
 set wr_singlescale
 set wr_vecnames
 save v(vop) v(von) v(vdd)
-* Steps of up to 10 ns, written out every 2 ns: psrr reads within 0.005 dB of steps of 2 ns, at
-* 55 dB (ss_hot) and at 89 dB (ff_hot) alike.
+* Steps of up to 10 ns, written out every 2 ns: psrr reads within 0.04 dB of steps of 2 ns in
+* every sample at every corner, from 55 to 89 dB.
 tran 2n 1.55u 0 10n
 linearize
 wrdata psrr.txt v(vop) v(von) v(vdd)

@@ -2,7 +2,7 @@
 * 320 MHz, rising at 0 and every 3.125 ns, straight into the logic. As an analog pulse through a
 * bridge, each edge put a breakpoint and a run of short steps into the whole stage, about a quarter
 * of a stage20 run's iterations. With this clock and the 200 ps below, the settling figures of
-* stage20 and stage5 at tt moved by less than 0.0002 %FS.
+* stage20 and stage5 moved by less than 0.0005 %FS at every corner.
 vclock_control clock_control 0 0
 aclock clock_control d_clk clock
 .model clock d_osc cntl_array=[0 1] freq_array=[320e6 320e6] duty_cycle=0.5 init_phase=180

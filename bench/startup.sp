@@ -83,8 +83,8 @@ set wr_vecnames
 save v(mode) v(xdut.vcmin) v(xdut.xamp.xcore.vref1) v(xdut.xamp.xcore.xota.ntail) v(xdut.xamp.xcore.xota.vcn)
 + v(xdut.xamp.xcore.xota.vcp) v(xdut.xamp.xcore.xota.vcn2) v(xdut.xamp.xcore.xota.tail) v(xdut.xamp.xcore.xp) v(xdut.xamp.xcore.xn)
 + v(vop) v(von)
-* Steps of up to 10 ns, written out every 2 ns: the ready time reads the same as with steps of
-* 2 ns at tt.
+* Steps of up to 10 ns, written out every 2 ns: the ready time reads within 0.004 us of steps of
+* 2 ns at every corner.
 tran 2n 6.5u 0 10n
 linearize
 let vcmin = v(xdut.vcmin)

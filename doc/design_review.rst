@@ -199,16 +199,18 @@ covers it. Figures are from the schematic.
        with the same figures, and the planted cascode-shift slip is judged by a DC row of
        ``signoff/core.toml`` instead of a ``stage20`` run after the sign-off. The two small
        configurations run beside ``signoff/mdac.toml``, ``power`` reads the logic at reltol
-       1e-3, ``psrr`` takes steps of up to 2 ns and ``thresholds`` eight halvings. ``power``
+       1e-3, ``psrr`` takes steps of up to 10 ns and ``thresholds`` six halvings. ``power``
        runs its 5 MS/s logic in a second ngspice beside the stage and the 20 MS/s logic
        (``bench/beside.sh``), 7 minutes instead of 11 to 15, and ``.ci/run`` counts that process
        too. ``stage20`` and ``stage5`` run at reltol 1e-3, which moved no settling figure by
-       more than 0.0003 %FS against 1e-4 (``make tolerance``). The clean-clone run of commit
-       52367ce, with the model, agreement, logic and flow benches added, took 1513 s and 176.9
-       CPU-minutes on 8 cores, that of c121b34 (documents and ``.ci/run`` only) 1654 s and
-       194.9, and that of 4bbe74c (the same figures) 1956 s and 232.0, so the aim is not held
-       against the machine's spread (``ci_time`` in ``signoff/pending``); ``thresholds`` (2.7
-       minutes a sample) is the largest part.
+       more than 0.0003 %FS against 1e-4 (``make tolerance``). The cosimulated sequencer runs
+       on a digital clock, whose analog pulse had set a run of short steps in the whole stage
+       at each edge, and the amplifier, supply and start-up benches take longer steps where
+       their figures allow. The same design ran up to 30 % slower from one clean-clone run to
+       another (1513 s and 176.9 CPU-minutes for 52367ce, 1956 s and 232.0 for 4bbe74c); after
+       these changes the run of 80458ca, the slowest machine seen, took 1562 s and 166.2
+       CPU-minutes; no settling figure moved by more than 0.0005 %FS, no margin by more than
+       0.07 degrees and no threshold by more than 0.6 mV (``doc/records/ci_time.md``).
      - CPU and wall time printed by ``.ci/run``
 
 Review of the departures

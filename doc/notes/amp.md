@@ -8,7 +8,7 @@ Whenever `rst` is high (p2 low) three long-channel transmission gates short the 
 
 The second stage sets the first-stage output level. Each side is a short common-source NMOS (20 fingers of 1 um at L = 0.13 um, 10 uA a finger) under an NMOS cascode (20 fingers of 5 um at L = 0.5 um) whose gate `vcn2` holds the common-source drains near 0.17 V at 20 MS/s. The loads are PMOS at 200 uA a side. Half of each load is fixed at L = 1 um for output resistance, the other half is controlled by cm2 at L = 0.5 um, because the controlled half at L = 1 um put 4 pF on cm2 and cost the loop its margin. `vref1` is 0.58 V at tt, 0.65 V at ss_cold and 0.49 V at ff_hot. The NMOS stack under it is 0.16 V for the tail, 0.2 V for the pair and 0.22 V for the first-stage cascode at tt.
 
-The cascode in the second stage is a change to the planned architecture, which has a plain common-source second stage. We added it because that stage gave only 24 to 26 dB. NMOS gm/gds in this kit is 6 to 12 for a short device at the 0.15 to 0.3 V of Vds the stage allows and at most about 25 at L = 1 um, so A0 could not reach the specification's 81.7 dB with the common-source stage whatever the sizing. With the cascode the second stage gives 37 dB at tt and A0 rose from 68.4 to 83.1 dB (`loops`, tt, lowrate 0). The short device runs at a lower density than the old L = 0.3 um one for the same `vref1`, so gm2 is higher and pm_dm rose as well. It still needs the review that an architecture change gets.
+The cascode in the second stage is a change to the planned architecture, which has a plain common-source second stage. It was added because that stage gave only 24 to 26 dB. NMOS gm/gds in this kit is 6 to 12 for a short device at the 0.15 to 0.3 V of Vds the stage allows and at most about 25 at L = 1 um, so A0 could not reach the specification's 81.7 dB with the common-source stage whatever the sizing. With the cascode the second stage gives 37 dB at tt and A0 rose from 68.4 to 83.1 dB (`loops`, tt, lowrate 0). The short device runs at a lower density than the old L = 0.3 um one for the same `vref1`, so gm2 is higher and pm_dm rose as well. It still needs the review that an architecture change gets.
 
 Every bias comes from `ibias` through replica legs that copy one finger of the device they stand for, at its own length and finger width:
 
@@ -167,4 +167,4 @@ On the drawn core Cc = 1.5 pF gave 478, 493 and 507 uV at tt, ss_hot and ff_hot,
 - **Recovery from a large common-mode kick.** After reset at the hot corners the first sampling phase kicks vcmin by up to 0.17 V, and at 5 MS/s the output common mode then swings from rail to rail for about 400 ns (RV2). The small-signal loops are sound (`cm_step` rings by less than 10 %), but vcmin is restored by its 10 uA replica leg alone (2.5 uA at 5 MS/s) against about 5.5 pF.
 - **Nulling sink.** XMNz is out of saturation at ss_cold and ff_hot (RV5); it needs a cascode finger on vcn like the load replica sinks.
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
-- **Noise.** The hold noise on the drawn core is 558.7 uV at ff_hot against 550 (and 450 that we aim for). A larger Miller capacitor alone would not reach the aim, because about 410 uV of the total does not depend on Cc, and it slows the hold at ss_hot (see Hold noise and `doc/attempts/noise.md`).
+- **Noise.** The hold noise on the drawn core is 558.7 uV at ff_hot against 550 (and the aim of 450). A larger Miller capacitor alone would not reach the aim, because about 410 uV of the total does not depend on Cc, and it slows the hold at ss_hot (see Hold noise and `doc/attempts/noise.md`).

@@ -40,7 +40,7 @@ late derates on cells and nets. Every input is driven by `sg13g2_buf_2` and ever
 The comparators fire at the later of `strobe` and `tpoff`, and the decision is captured at the
 next falling edge. At ss the `p1e` fall leaves the routed block 0.84 ns after the edge, `tpoff`
 follows 0.35 ns later (`mdac_switch`), the comparator clock 0.19 ns after that and a decision at
-5 mV overdrive 0.71 ns after that (`subadc_tran`, ss_hot). That is 2.09 ns, and we allow 2.2 ns
+5 mV overdrive 0.71 ns after that (`subadc_tran`, ss_hot). That is 2.09 ns, and the constraint allows 2.2 ns
 for the wire from the sub-ADC and a smaller overdrive. At ff the `p1e` fall takes 0.35 ns,
 `tpoff` 0.16 ns and the comparator clock 0.09 ns, so no decision comes before 0.6 ns.
 

@@ -185,7 +185,7 @@ static budget of 81.7 dB.
 The row misses at ss_hot and ff_hot, as the schematic does. The layout leaves A0 and the
 operating point as they were and lowers the unity-gain frequency by about 19 %.
 
-We also ran a copy of the hold-phase `loops` deck of commit b2df2cc at lowrate 0 with the
+A copy of the hold-phase `loops` deck of commit b2df2cc also ran at lowrate 0 with the
 extracted `ota`:
 
 | Margin | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -328,7 +328,7 @@ of `ota`, and vref1 is held at 0.58 V. The limit is 5 mV.
 Both pairs are symmetric, so the systematic offset is at the resolution of the simulation. The
 figure therefore shows that the extracted devices and their wiring are what the schematic
 says, not the random offset, which no row samples yet. To check that the bench reads an
-unbalance, we ran the tt deck once in plain ngspice with the stand-in diode of `cmfb1_offset`
+unbalance, the tt deck ran once in plain ngspice with the stand-in diode of `cmfb1_offset`
 5 % narrower, and it printed 2.3 mV.
 
 ## Failures met and their fixes

@@ -50,6 +50,7 @@ Figures with the drawn amplifier, from one run at each row's corners:
 - **Logic as transistors, alone.** The 50 minutes of the old `power` came from the mapped netlist itself, not from the stage. Alone it has some 2,600 PSP devices and took 3.7 s of CPU a nanosecond at reltol 1e-4 (tt, loaded machine), so one 5 MS/s frame costs minutes whatever runs beside it. Fix: the logic is read over one frame of each mode, in one run of 262.5 ns at reltol 3e-4, which moved its power by 0.3 % against 1e-4 with 20 ps steps. At reltol 1e-3 it moved by 3 %. The logic part now runs at 1e-3 all the same: the bench is the last run of the sign-off and set CI's wall time, and at 1e-3 it takes 11 minutes instead of 15 (tt) for a logic power 2.5 to 3 % low (2.261 against 2.271 mW at 20 MS/s, 0.978 against 0.989 mW at 5 MS/s). Most of the logic's time is device evaluation (90 of 109 s of a 62.5 ns run at 20 MS/s, 875 time points), so a faster solver does not help. Fix: the 5 MS/s frame runs in a second ngspice on the same deck (`bench/beside.sh`, the variable `logic5` selects that part), beside the stage run and a 62.5 ns logic run at 20 MS/s, which reads the first frame after reset. The bench took 6.3 minutes at tt instead of 11, with the same figures within 0.5 % (0.399 against 0.397 mW at 20 MS/s, 0.365 against 0.365 mW at 5 MS/s).
 - **Decisions from a file.** A `filesource` carrying the recorded decisions is an XSPICE device, and ngspice then lowers trtol to 1 for the whole run, which doubled the logic run's time points. Fix: the decisions are the known code of the constant input, as PWL sources at the measured times.
 - **Cosimulation after a reset.** After `alterparam` and `reset` the `d_cosim` sequencer never strobed again, and the stage sat in reset with the 20 MS/s bias (1.27 mW read as the 5 MS/s analog power). Fix: one stage run for both modes, with `lowrate` changed while the run is paused.
+- **Cosimulated logic on an analog clock.** The sequencer's clock was an analog pulse through a bridge, and each of its edges set breakpoints and a run of short steps in the whole stage: about a quarter of the 61,000 iterations of a `stage20` run at tt. Fix: a digital `d_osc` clock feeds the logic directly. With it, d_cosim's 10 ps output delay let a time step end past an output of the logic, which d_cosim cannot take back, and a `stage20` run at tt reported a "time reversal" 11 to 15 times. Fix: the logic's outputs follow the clock by 200 ps, about the kit flip-flop's clock-to-output and no shorter than the stage decks' largest step. A `stage20` run at tt then took 44,000 iterations, and no settling figure of `stage20` or `stage5` moved by more than 0.0005 %FS at any corner (the clean-clone CI of 80458ca against that of 4bbe74c).
 - **Start-up operating point.** With the inputs and the next stage's common mode at 0.6 V on an unpowered stage, the operating point at ss_cold had no solution and ngspice fell back to a transient one. Fix: the inputs and that common mode ramp with the supply too.
 
 ## Reset state and the first conversions

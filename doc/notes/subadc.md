@@ -54,7 +54,7 @@ Regeneration was measured on one comparator with ideal sources at ss_cold (plain
 
 When the clock rises the tail falls from about 0.77 V to ground and each pair device draws its channel charge from its gate. A device at 0.756 V takes more than one at 0.444 V, so every gate node is pulled down by an amount that grows with its own level. The input nodes carry 1 pF behind 50 ohm and move little. The bare taps (1 to 4 kohm, a few fF) followed the tail, which shrank `vtp - vtn` by about 40% during integration and pulled every threshold towards zero.
 
-The tap capacitor sets how far the taps move against the inputs. We swept it at tt without mismatch (earlier sizing, 4 um / 1 um pairs and a 1 um / 0.25 um latch): 0.5 pF left the outer thresholds 13 mV inside their ideal, 0.8 pF gave 5.8 mV, and 1 pF and 2 pF pushed them 12 mV and 26 mV outside. We use 0.75 pF.
+The tap capacitor sets how far the taps move against the inputs. It was swept at tt without mismatch (earlier sizing, 4 um / 1 um pairs and a 1 um / 0.25 um latch): 0.5 pF left the outer thresholds 13 mV inside their ideal, 0.8 pF gave 5.8 mV, and 1 pF and 2 pF pushed them 12 mV and 26 mV outside. The design took 0.75 pF.
 
 The balance depends on the impedance that drives the inputs. With 0.35 pF per side in place of 1 pF on the input nodes, the outer thresholds move 14 mV outwards (tt, no mismatch, a copy of the thresholds deck). In the stage, once the top plates open, `Cs` is in series with the top-plate capacitance, so the input nodes carry less than the bench's 1 pF. The stage bench will show the effect, and the 2.5-bit redundancy covers it, but the thresholds row sees only the bench's network.
 
@@ -68,11 +68,11 @@ The balance depends on the impedance that drives the inputs. With 0.35 pF per si
 
 ## Thresholds through the input network
 
-The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns). Each of the eight passes is one transient of seven frames, the first of which converts without being judged. Eight halvings leave the trip point known to 0.4 mV. With nine the 16 samples at tt gave a worst error of 17.48 mV and with eight 17.38 mV, in 11 % less time.
+The `thresholds` bench now drives the sub-ADC through `mdac`, from the 50 ohm sources. In every frame `p1` stays high and `p2` and every DAC drive low. The amplifier is in reset in this phase, so sources hold its nodes: `vcmin` at 0.654 V (what the amplifier gives at tt, 20 MS/s) and both outputs at 0.6 V. `p1e` falls with the strobe, so the comparators fire once `tpoff` is high, on the sampling capacitors with their top plates open, as in the stage. The frame is the 20 MS/s one (50 ns). Each of the eight passes is one transient of seven frames, the first of which converts without being judged. Eight halvings leave the trip point known to 0.4 mV. With nine the 16 samples at tt gave a worst error of 17.48 mV and with eight 17.38 mV, in 11 % less time. The bench now takes six halvings (1.6 mV brackets, the trip point read within 0.8 mV): in the clean-clone CI run of 80458ca the 16 samples gave a worst error of 17.97 mV, and no sample's worst moved by more than 0.59 mV against eight halvings (CI of 4bbe74c), for a quarter less time (`doc/records/ci_time.md`).
 
 The amplifier as drawn has about 600 devices, more than the rest of the bench, and with it a sample took about 8 minutes of CPU. Against the schematic amplifier in its place, the sources moved the thresholds by less than 1 mV, and `vcmin` from 0.55 to 0.75 V moved them by less than 0.2 mV (tt, no mismatch).
 
-We sized the tap capacitors again for this load, with the schematic amplifier in place of the sources and no mismatch:
+The tap capacitors were sized again for this load, with the schematic amplifier in place of the sources and no mismatch:
 
 | Tap capacitor | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ We sized the tap capacitors again for this load, with the schematic amplifier in
 | 0.575 pF | 4.6 | | 7.9 | 7.5 | |
 | 0.6 pF | 4.8 | 6.0 | | 9.7 | 3.0 |
 
-Worst threshold error in mV. Smaller capacitors pull the thresholds inwards at the slow corners and larger ones push the outer pair outwards at ff_cold, so we use 0.575 pF. The ±187.5 mV pair stays 4 to 8 mV inside its ideal at every value, and the ±62.5 mV pair 2 to 4 mV.
+Worst threshold error in mV. Smaller capacitors pull the thresholds inwards at the slow corners and larger ones push the outer pair outwards at ff_cold, so the design takes 0.575 pF. The ±187.5 mV pair stays 4 to 8 mV inside its ideal at every value, and the ±62.5 mV pair 2 to 4 mV.
 
 The bench costs more than before. Each frame has two events (the fire, and the strobe fall with `p1e` rising), about 250 time points in all, and the network adds some 200 PSP devices. A sample took 3.1 minutes of CPU at tt (16 samples, 49 minutes on the loaded machine).
 

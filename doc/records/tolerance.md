@@ -3,7 +3,7 @@
 `stage20` and `stage5` run at reltol 1e-3, set by their parameter `tolerance`, while every
 other bench keeps the 1e-4 of `signoff/mdac.toml`. At 1e-3 a stage run takes about 40 % less
 time: in the runs below, beside other work on the machine, stage20 took 283 to 327 s a corner at
-1e-3 and 467 to 519 s at 1e-4, and stage5 175 to 201 s against 252 to 298 s. We ran both benches at every corner
+1e-3 and 467 to 519 s at 1e-4, and stage5 175 to 201 s against 252 to 298 s. Both benches ran at every corner
 at 1e-3 and at a tenfold tighter 1e-4 with `make tolerance JOBS=2` on the tree of commit 463f9fa
 with the changes that followed it in the same session (the sequencer's `ready` and `code` fixes,
 which touch no analog phase). The 1e-3 half ran as the first command of the target, and the 1e-4
