@@ -16,10 +16,11 @@ asequencer [d_clk d_rst_n d_lowrate d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2 d_dacn1 d_dacn0 d_code2 d_code1 d_code0 d_ready d_mode]
 + null sequencer
 * Every output of the logic follows its clock edge by 200 ps, about the clock-to-output delay of the
-* kit's dfrbpq_1 at typical under a light load (0.16 to 0.26 ns). d_cosim cannot take back an
-* output that falls inside a time step, so a step must never end more than this delay after one:
-* the stage decks step by at most 200 ps. With 10 ps a stage20 run on this clock reported a
-* "time reversal" of the logic 11 to 15 times.
+* kit's dfrbpq_1 at typical under a light load (0.16 to 0.26 ns). A time step that ends more than
+* this delay after an output of the logic is cut back to it, and a cut that then lands before the
+* output takes the logic back in time, which d_cosim cannot do. The stage decks step by at most
+* 200 ps, so no step is cut. With 10 ps a stage20 run on this clock reported a "time reversal" of
+* the logic 11 to 15 times.
 .model sequencer d_cosim delay=200p simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 * Outputs are unknown until the logic has seen its first clock edges in reset. Each bridge shows an
 * unknown as the level that reset gives within three cycles, every output but p1e, p2e_b and mode
