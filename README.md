@@ -50,7 +50,8 @@ corner, the netlist it was simulated on, the model's parameters and the main cur
 come from `.ci/run` on a clean clone of commit 80458ca on an otherwise idle machine (1562 s and
 166.2 CPU-minutes on 8 cores), named CI below. The same design has run up to 30 % faster or slower
 from one run to another, and this run was the slowest seen, so it holds CI's aim of 30 minutes and
-200 CPU-minutes with 13 % and 17 % to spare (`doc/records/ci_time.md`). Every figure of the stage
+200 CPU-minutes with 13 % and 17 % to spare; the run of 35a7111, which changed only comments and
+documents, gave the same figures in 1226 s and 126.6 CPU-minutes (`doc/records/ci_time.md`). Every figure of the stage
 is simulated on the drawn amplifier core, from Magic's extraction with the parallel fingers joined
 (`make merged`).
 

@@ -11,35 +11,38 @@ CI has to finish within 30 minutes on 8 cores and 200 CPU-minutes in all, becaus
 | c121b34 | documents and `.ci/run` only | 1654 s | 194.9 |
 | 4bbe74c | the model's reductions only, the same figures | 1956 s | 232.0 |
 | 80458ca | digital clock for the cosimulated logic, longer steps (below) | 1562 s | 166.2 |
+| 35a7111 | comments and documents only, the same figures to every digit | 1226 s | 126.6 |
 
 The same design ran 30 % slower in one run than in another: the `thresholds` bench, unchanged
 from 52367ce to 4bbe74c, took 38.5 CPU-minutes in the run of 52367ce and 52.2 in that of 4bbe74c.
 By the same measure the run of 80458ca was the slowest of all (41.2 CPU-minutes for six halvings,
 where eight took 52.2 in the run of 4bbe74c), so its 1562 s and 166.2 CPU-minutes hold the aim at
-the machine's slowest seen, with 13 % of the wall time and 17 % of the CPU time to spare.
+the machine's slowest seen, with 13 % of the wall time and 17 % of the CPU time to spare. The
+run of 35a7111, on a faster machine (27.3 CPU-minutes for `thresholds`), took 1226 s and 126.6.
 
 ## Time of each bench
 
 The sum of its runs' times in each run of `signoff/mdac.toml`, in minutes, from the times of each
 run's deck and log files. Each ngspice runs on one thread, so a run's time is its CPU time while
-no more runs than cores are active.
+no more runs than cores are active. That is not so while `power` runs, whose second ngspice is a
+ninth process beside eight runs, so the runs beside it (`agreement` most of all) read long.
 
-| Bench | 52367ce | c121b34 | 4bbe74c | 80458ca |
-|---|---|---|---|---|
-| `thresholds` | 38.5 | 42.4 | 52.2 | 41.2 |
-| `stage20` | 30.4 | 33.9 | 36.6 | 29.2 |
-| `agreement` | 20.0 | 22.5 | 27.5 | 20.6 |
-| `psrr` | 17.5 | 18.1 | 22.8 | 16.2 |
-| `stage5` | 18.5 | 20.7 | 22.2 | 14.3 |
-| `loops` | 13.1 | 14.1 | 18.7 | 11.1 |
-| `power` | 7.5 | 8.1 | 9.9 | 9.3 |
-| `model` | 8.5 | 9.2 | 11.3 | 7.6 |
-| `cm_step` | 10.0 | 12.1 | 14.5 | 4.8 |
-| `flow` | 3.0 | 3.2 | 4.4 | 3.9 |
-| `startup` | 6.7 | 7.4 | 8.4 | 3.0 |
-| `noise` | 0.3 | 0.3 | 0.4 | 0.4 |
-| `logic` | 0.1 | 0.1 | 0.2 | 0.1 |
-| sum | 174.1 | 191.9 | 229.1 | 161.9 |
+| Bench | 52367ce | c121b34 | 4bbe74c | 80458ca | 35a7111 |
+|---|---|---|---|---|---|
+| `thresholds` | 38.5 | 42.4 | 52.2 | 41.2 | 27.3 |
+| `stage20` | 30.4 | 33.9 | 36.6 | 29.2 | 20.1 |
+| `agreement` | 20.0 | 22.5 | 27.5 | 20.6 | 20.1 |
+| `psrr` | 17.5 | 18.1 | 22.8 | 16.2 | 10.3 |
+| `stage5` | 18.5 | 20.7 | 22.2 | 14.3 | 9.5 |
+| `loops` | 13.1 | 14.1 | 18.7 | 11.1 | 7.9 |
+| `power` | 7.5 | 8.1 | 9.9 | 9.3 | 8.6 |
+| `model` | 8.5 | 9.2 | 11.3 | 7.6 | 7.3 |
+| `cm_step` | 10.0 | 12.1 | 14.5 | 4.8 | 5.3 |
+| `flow` | 3.0 | 3.2 | 4.4 | 3.9 | 3.9 |
+| `startup` | 6.7 | 7.4 | 8.4 | 3.0 | 2.0 |
+| `noise` | 0.3 | 0.3 | 0.4 | 0.4 | 0.2 |
+| `logic` | 0.1 | 0.1 | 0.2 | 0.1 | 0.1 |
+| sum | 174.1 | 191.9 | 229.1 | 161.9 | 122.7 |
 
 `power` is its main ngspice only; the second one, which runs the 5 MS/s logic, is in the CPU
 total of `.ci/run` and not here.
@@ -69,9 +72,9 @@ Each row's largest move at any corner or sample, the CI run of 80458ca against t
 | `pm_dm` | ss_cold, 20 MS/s | 75.51 deg | 75.45 deg | -0.06 |
 | `pm_cm1` | ss_cold, 5 MS/s | 96.78 deg | 96.75 deg | -0.03 |
 | `pm_cm2` | ff_hot, 5 MS/s | 60.19 deg | 60.17 deg | -0.02 |
-| `startup` | ss_cold, 5 MS/s | 1.940 us | 1.936 us | -0.004 |
-| `psrr` | ff_cold, sample 11 | 87.29 dB | 87.25 dB | -0.04 |
-| `thresholds` | tt, sample 5 | 11.13 mV | 11.72 mV | +0.59 |
+| `startup` | ss_cold, 5 MS/s | 1.940 us | 1.936 us | -0.004 | 2.0 |
+| `psrr` | ff_cold, sample 11 | 87.29 dB | 87.25 dB | -0.04 | 10.3 |
+| `thresholds` | tt, sample 5 | 11.13 mV | 11.72 mV | +0.59 | 27.3 |
 | `power_20` | tt | 2.3307 mW | 2.3310 mW | +0.0003 |
 | `model_residue` | ff_hot | 0.10811 %FS | 0.10822 %FS | +0.0001 |
 | `model_agreement` | ff_hot | 0.00385 %FS | 0.00366 %FS | -0.0002 |
