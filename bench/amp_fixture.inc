@@ -30,7 +30,7 @@ rinn inn_source vinn 50
 * SAMPLING NETWORK
 * The stage's own capacitors, switches, drivers and reset. The top plates are tp and tn, the
 * amplifier inputs gp and gn; a deck joins them directly or through its loop probes.
-xmdac vdd 0 vinp vinn vrefp vrefn vcmin tp tn vop von p1 p1e p2
+xmdac vdd 0 vinp vinn vrefp vrefn vcmin tp tn vop von p1 p1e p2 hold
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + rst tpoff mdac
 

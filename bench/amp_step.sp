@@ -9,10 +9,10 @@ vdd vdd 0 {vdd}
 
 * STIMULUS
 * Four conversions from 50 ns on, a frame of 50 ns each: -FS, +FS, -FS, +FS, so each full-scale
-* step follows the other polarity. The first two are warm-up (role 3, printed only): at the hot
-* corners the floating bottom plates leak towards 1 V during the reset state, and the first
-* sampling phase kicks the common mode by that much. The phases are the sequencer's 20 MS/s frame with the 28 ns
-* reset between holds, and the decision is the one the sub-ADC would take (D = -3 or +3).
+* step follows the other polarity. The first two are printed only (role 3), and the model takes
+* its steps from the last two. The phases are the sequencer's 20 MS/s frame with the 28 ns reset
+* between holds and the bottom plates held in the first half of each gap, and the decision is
+* the one the sub-ADC would take (D = -3 or +3).
 vdiff vin_diff 0 pwl(0n -0.5 97n -0.5 98n 0.5 147n 0.5 148n -0.5 197n -0.5 198n 0.5)
 vrole role 0 pwl(0n 3 146n 3 147n 1)
 vp1 p1 0 pwl(0n 0 50n 0 50.08n {vdd} 71.875n {vdd} 71.955n 0 100n 0 100.08n {vdd}
@@ -28,6 +28,11 @@ vp2e p2e 0 pwl(0n 0 75n 0 75.08n {vdd} 95.3125n {vdd} 95.3925n 0 125n 0 125.08n 
 + 145.3125n {vdd} 145.3925n 0 175n 0 175.08n {vdd} 195.3125n {vdd} 195.3925n 0 225n 0 225.08n {vdd}
 + 245.3125n {vdd} 245.3925n 0)
 bp2e_b p2e_b 0 v={vdd}-v(p2e)
+vbottom_hold hold 0 pwl(0n {vdd} 48.4375n {vdd} 48.5175n 0 71.875n 0 71.955n {vdd} 73.4375n {vdd}
++ 73.5175n 0 96.875n 0 96.955n {vdd} 98.4375n {vdd} 98.5175n 0 121.875n 0 121.955n {vdd} 123.438n
++ {vdd} 123.517n 0 146.875n 0 146.955n {vdd} 148.438n {vdd} 148.518n 0 171.875n 0 171.955n {vdd}
++ 173.438n {vdd} 173.518n 0 196.875n 0 196.955n {vdd} 198.438n {vdd} 198.518n 0 221.875n 0 221.955n
++ {vdd} 223.438n {vdd} 223.518n 0 246.875n 0 246.955n {vdd} 248.438n {vdd} 248.518n 0)
 
 * DAC DRIVE
 * Half 0 of the p side is on vrefp and half 7 on vrefn in every hold; halves 1 to 6 follow D.

@@ -15,6 +15,7 @@ vp1e p1e 0 pwl(0 {vdd} 195n {vdd} 195.08n 0)
 vp2 p2 0 pwl(0 0 198n 0 198.08n {vdd})
 vp2e p2e 0 pwl(0 0 198n 0 198.08n {vdd})
 bp2e_b p2e_b 0 v={vdd}-v(p2e)
+vbottom_hold hold 0 pwl(0n 0 196n 0 196.08n {vdd} 197.2n {vdd} 197.28n 0)
 rdacp0 dacp0 p2 1
 rdacp1 dacp1 p2 1
 rdacp2 dacp2 p2 1

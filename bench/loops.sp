@@ -22,6 +22,8 @@ vp1e p1e 0 pwl(0 {(1-hold)*vdd} 5n {(1-hold)*vdd} 5.08n {vdd} 30.4n {vdd} 30.48n
 vp2 p2 0 pwl(0 {hold*vdd} 5n {hold*vdd} 5.08n 0 33.1n 0 33.18n {vdd})
 vp2e p2e 0 pwl(0 {hold*vdd} 4n {hold*vdd} 4.08n 0 33.1n 0 33.18n {vdd})
 vp2e_b p2e_b 0 pwl(0 {(1-hold)*vdd} 4n {(1-hold)*vdd} 4.08n {vdd} 33.1n {vdd} 33.18n 0)
+vbottom_hold hold 0 pwl(0n 0 5n 0 5.08n {vdd} 6.4375n {vdd} 6.5175n 0 32n 0 32.08n {vdd} 32.5n {vdd}
++ 32.58n 0)
 vdac_on dac_on 0 pwl(0 {hold*vdd} 5n {hold*vdd} 5.08n 0 33.1n 0 33.18n {vdd})
 vdac_off dac_off 0 0
 rdacp0 dacp0 dac_on 1

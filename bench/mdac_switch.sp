@@ -29,6 +29,11 @@ vcmin vcmin 0 0.6
 vp1 p1 0 pulse(0 {vdd} 4.96n 80p 80p 21.795n 50n)
 vp1e p1e 0 pulse(0 {vdd} 1.835n 80p 80p 23.3575n 50n)
 vp2 p2 0 pulse(0 {vdd} 29.96n 80p 80p 21.795n 50n)
+vbottom_hold hold 0 pwl(0n {vdd} 3.3975n {vdd} 3.4775n 0 26.835n 0 26.915n {vdd} 28.3975n {vdd}
++ 28.4775n 0 51.835n 0 51.915n {vdd} 53.3975n {vdd} 53.4775n 0 76.835n 0 76.915n {vdd} 78.3975n
++ {vdd} 78.4775n 0 101.835n 0 101.915n {vdd} 103.398n {vdd} 103.478n 0 126.835n 0 126.915n {vdd}
++ 128.398n {vdd} 128.478n 0 151.835n 0 151.915n {vdd} 153.398n {vdd} 153.478n 0 176.835n 0 176.915n
++ {vdd} 178.398n {vdd} 178.478n 0 201.835n 0 201.915n {vdd} 203.398n {vdd} 203.478n 0)
 
 * DAC DRIVE
 * One select per half, 1 for vrefp on the p side, changed while p2 is low.
@@ -72,7 +77,7 @@ shn vgn hn p2 0 holdswitch
 .model holdswitch sw vt={vdd/2} vh=0.05 ron=1 roff=1e12
 
 * DEVICE UNDER TEST
-xdut vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
+xdut vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2 hold
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 rst tpoff mdac
 

@@ -59,12 +59,19 @@ Xamp vdd 0 gp gn vop von vcm vcmin ibias lowrate rst amp
 
 .control
 op
+
 let ota_tail_v = v(xamp.xcore.xota.tail)
 let ota_xp_vref1_mv = 1000 * (v(xamp.xcore.xp) - v(xamp.xcore.vref1))
 let ota_xn_vref1_mv = 1000 * (v(xamp.xcore.xn) - v(xamp.xcore.vref1))
 let ota_vref1_v = v(xamp.xcore.vref1)
 let ota_out_cm_v = (v(vop) + v(von)) / 2
 print ota_tail_v ota_xp_vref1_mv ota_xn_vref1_mv ota_vref1_v ota_out_cm_v
+
+* MARGINS
+* Vds and Vdsat of every device at the operating point, for tools/margins.tcl. altshow prints
+* each device under its whole name, which the tabular form cuts to 21 characters.
+set altshow
+show n : vds vdss > ota_gain_points.txt
 
 ac dec 40 1k 10g
 let gain_db = db((v(vop) - v(von)) / (v(gp) - v(gn)))

@@ -33,6 +33,7 @@ vp1e p1e 0 pwl(0 {vdd} 20.2725n {vdd} 20.3525n 0)
 vp2 p2 0 pwl(0 0 24.96n 0 25.04n {vdd})
 vp2e p2e 0 pwl(0 0 24.96n 0 25.04n {vdd})
 vp2e_b p2e_b 0 pwl(0 {vdd} 24.96n {vdd} 25.04n 0)
+vbottom_hold hold 0 pwl(0n 0 21.835n 0 21.915n {vdd} 23.3975n {vdd} 23.4775n 0)
 vmode mode 0 {lowrate*vdd}
 vdacp_high dacp_high 0 pwl(0 0 24.96n 0 25.04n {vdd})
 vlow low 0 0
@@ -56,7 +57,7 @@ rdacn0 dacn0 low 1
 * SAMPLING NETWORK AND AMPLIFIER
 * The stage less its sub-ADC and ladder. In the hold these touch only the input pins and the
 * references, which the bench's sources hold.
-xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
+xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2 hold
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + rst tpoff mdac
 xamp vdd 0 vgp vgn vop von vcm vcmin ibias mode rst amp

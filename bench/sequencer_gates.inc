@@ -16,7 +16,7 @@ vdecision_high decision_high 0 pwl(0 0 {decision} 0 {decision+80p} {vdd} {decisi
 + {decision+4.64n} 0)
 vdecision_low decision_low 0 0
 xsequencer clk rst_n lowrate decision_low decision_low decision_high decision_high decision_high decision_high
-+ p1 p1e p2 p2e strobe dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
++ p1 p1e p2 p2e hold strobe dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 code2 code1 code0 ready mode vdd 0 sequencer
 
 * PIN LOADS
@@ -28,6 +28,7 @@ xload_p1_p p1 load_p1_p vdd_load 0 mdac_inv  $ bootstrap input, p side
 xload_p1_n p1 load_p1_n vdd_load 0 mdac_inv  $ bootstrap input, n side
 xload_p1e p1e load_p1e vdd_load 0 mdac_inv
 xload_p2 p2 load_p2 vdd_load 0 mdac_inv
+xload_hold hold load_hold vdd_load 0 mdac_inv
 xload_strobe strobe load_strobe vdd_load 0 mdac_inv wn=1u wp=1u  $ one input of the strobe NAND
 xload_mode mode load_mode vdd_load 0 mdac_inv wn=1.5u wp=2u  $ rate select in the OTA
 xload_dacp7_p dacp7 load_dacp7_p vdd_load 0 mdac_inv

@@ -13,9 +13,9 @@ vramp ramp 0 1
 .csparam tolerance_run={tolerance}
 
 * STIMULUS
-* Two warm-up conversions (role 3, printed only) while the stage recovers from the reset state,
-* then both sides of every threshold, the two ends of the range with +FS right after -FS and the
-* reverse, then an overrange input (role 2, printed only) and a normal input after it.
+* Every conversion from the first after reset is judged: +-250 mV, then both sides of every
+* threshold, the two ends of the range with +FS right after -FS and the reverse, then an overrange
+* input (role 2, printed only) and a normal input after it.
 vdiff vin_diff 0 pwl(0n 0.25 146.25n 0.25 147.25n -0.25 196.25n -0.25 197.25n 0.0425
 + 246.25n 0.0425 247.25n -0.0425 296.25n -0.0425 297.25n 0.0825 346.25n 0.0825 347.25n -0.0825
 + 396.25n -0.0825 397.25n 0.1675 446.25n 0.1675 447.25n -0.1675 496.25n -0.1675 497.25n 0.2075
@@ -23,8 +23,8 @@ vdiff vin_diff 0 pwl(0n 0.25 146.25n 0.25 147.25n -0.25 196.25n -0.25 197.25n 0.
 + 696.25n -0.2925 697.25n 0.3325 746.25n 0.3325 747.25n -0.3325 796.25n -0.3325 797.25n -0.5
 + 846.25n -0.5 847.25n 0.5 896.25n 0.5 897.25n -0.5 946.25n -0.5 947.25n 0.6 996.25n 0.6
 + 997.25n -0.45)
-* Role of each conversion: 0 judged, 1 full-scale step, 2 overrange, 3 warm-up
-vrole role 0 pwl(0n 3 196.25n 3 197.25n 0 846.25n 0 847.25n 1 946.25n 1 947.25n 2 996.25n 2
+* Role of each conversion: 0 judged, 1 full-scale step, 2 overrange
+vrole role 0 pwl(0n 0 846.25n 0 847.25n 1 946.25n 1 947.25n 2 996.25n 2
 + 997.25n 0)
 
 .control

@@ -13,12 +13,12 @@ vramp ramp 0 1
 .csparam tolerance_run={tolerance}
 
 * STIMULUS
-* Two warm-up conversions (role 3, printed only) while the stage recovers from the reset state,
-* then -FS, +FS and -FS, so each full-scale step follows the other polarity.
+* Every conversion from the first after reset is judged: +-200 mV, then -FS, +FS and -FS, so
+* each full-scale step follows the other polarity.
 vdiff vin_diff 0 pwl(0n 0.2 296.25n 0.2 297.25n -0.2 496.25n -0.2 497.25n -0.5 696.25n -0.5
 + 697.25n 0.5 896.25n 0.5 897.25n -0.5)
-* Role of each conversion: 1 full-scale step, 3 warm-up
-vrole role 0 pwl(0n 3 496.25n 3 497.25n 1)
+* Role of each conversion: 0 judged, 1 full-scale step
+vrole role 0 pwl(0n 0 496.25n 0 497.25n 1)
 
 .control
 set wr_singlescale

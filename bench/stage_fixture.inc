@@ -27,7 +27,7 @@ rinp inp_source vinp 50
 rinn inn_source vinn 50
 
 * STAGE
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias mode vop von p1 p1e p2 strobe
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias mode vop von p1 p1e p2 hold strobe
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + c5 c4 c3 c2 c1 c0 stage
 

@@ -33,10 +33,11 @@ rinn inn_source vinn 50
 
 * PHASES
 * The sequencer holds these levels for as long as reset is asserted, so sources stand in for it
-* and no clock runs. p1e and p2e_b are high, every other phase and DAC drive is low.
+* and no clock runs. p1e, hold and p2e_b are high, every other phase and DAC drive is low.
 rp1 p1 low 1
 rp1e p1e logic_high 1
 rp2 p2 low 1
+rhold hold logic_high 1
 rp2e p2e low 1
 rp2e_b p2e_b logic_high 1
 rstrobe strobe low 1
@@ -58,7 +59,7 @@ rdacn1 dacn1 low 1
 rdacn0 dacn0 low 1
 
 * STAGE
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias mode vop von p1 p1e p2 strobe
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias mode vop von p1 p1e p2 hold strobe
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + c5 c4 c3 c2 c1 c0 stage
 

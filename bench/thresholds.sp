@@ -41,6 +41,7 @@ Rsn srcn vinn 50
 * input arrives, so a frame has two events to simulate.
 Vp1 p1 0 {vdd}
 Vp2 p2 0 0
+Vhold hold 0 0
 Vp1e p1e 0 PULSE({vdd} 0 45.3125n 80p 80p 4.6075n 50n)
 Vstrobe strobe 0 PULSE(0 {vdd} 45.3125n 80p 80p 4.6075n 50n)
 Vdac dac 0 0
@@ -51,7 +52,7 @@ Vdac dac 0 0
 * the amplifier has more devices than the rest of the bench together. The schematic amplifier in
 * place of these sources moved the thresholds by less than 1 mV, and vcmin from 0.55 to 0.75 V
 * moved them by less than 0.2 mV (tt, no mismatch).
-Xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
+Xmdac vdd 0 vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2 hold
 + dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac dac rst tpoff mdac
 Vcmin vcmin 0 0.654
 Vop vop 0 0.6

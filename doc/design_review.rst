@@ -248,9 +248,10 @@ the repository; the table names the project's run that covers each finding now.
        corners they leak to about 1 V. The first p1 rise pulls vcmin from 0.563 to 0.395 V
        (ff_hot), the tail collapses, and the first conversion misses by 9.9 %FS.
      - the first conversions after reset, inside the 64 frames of ``ready`` low
-     - The stage benches judge no conversion before the third after reset (warm-up conversions,
-       printed). Holding the bottom plates in reset is left for the next version.
-     - ``stage20``, ``stage5`` and ``amp_step`` print the warm-up conversions
+     - Fixed after the review of the drawn core (RD3 below): the bottom plates are held on the
+       zero level in reset and in each gap, and the stage benches judge every conversion from the
+       first after reset.
+     - ``stage20`` and ``stage5`` at every corner, first conversion judged
    * - RV3
      - The reduction read the residue at 90 % of the p2e fall, where about a tenth of the next
        stage's gate edge had already fed through: at ff_hot the full-scale residue read
@@ -271,9 +272,11 @@ the repository; the table names the project's run that covers each finding now.
        0.131 V at ss_cold), so vrefz sits 12 mV above vref1 and the nulling resistance is a
        little higher than a plain copy gives.
      - low
-     - Not fixed in this version: the sink should sit under a cascode finger on vcn like the
-       load replica sinks, which changes the drawn cell.
-     - listed in ``signoff/pending`` (``nulling_sink``)
+     - Not fixed. A cascode finger on vcn was drawn and taken out again: vzp sits near 0.1 V,
+       so the finger had 9 to 16 mV across it, the sink fell further into triode (90 to 106 mV
+       against 131 to 193 mV of Vdsat) and the hold noise at ff_hot rose by 10 uV (551.9 to
+       562.0 uV, schematic). The sink needs the headroom that a higher ``vref1`` gives (RD5).
+     - ``ota_gain`` prints the sink's margin; listed in ``signoff/pending`` (``nulling_sink``)
 
 The reviewer also checked, with its own runs, and found sound: headroom of every signal-path
 device at ss_cold over the output swing (tightest 18 mV above Vdsat), the nulling resistance
@@ -281,6 +284,133 @@ tracking 1/gm2 in both modes (Rz times gm2 from 2.2 to 2.8, so the zero stays in
 plane), no forward-biased nulling wells over full-scale holds and resets, the compensation
 network clearing within the 28 ns reset at ss_cold (0.002 mV left), and the reset switches'
 charge injection showing up as settling and not as static error.
+
+Review of the drawn core
+------------------------
+
+The landed stage, with the amplifier core drawn and extracted, was read and simulated by one
+reviewer who got the specification, the plan and the project. Its decks stay outside the
+repository. The table gives what was done about each finding and the project's run that covers it
+now. The figures are from ``signoff sim`` on this version (extracted core, joined fingers), and the
+clean-clone CI run named in the README repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD1
+     - The reset lines coupled unequally onto the floating top plates (``rst`` 54.4 aF onto vgp
+       against 30.7 aF onto vgn, ``rstb`` the reverse), which gave 0.21 mV of output offset at
+       each p2 rise and took ``stage20`` at ff_hot from about 0.091 to 0.115 %FS.
+     - blocked function and residue_20 at ff_hot
+     - Each switching net of ``ota`` (rst, rstb, lowrate, lowrateb, nhigh) runs on two spines
+       mirrored about the axis, outside the input gate tracks, and no pair straddles the gate
+       ends of a row any more. Every switching net now couples onto vgp and vgn within 0.01 aF,
+       onto xp and xn within 4.5 aF, onto mp and mn within 3.3 aF and onto vop and von within
+       2.4 aF. ``stage20``'s offset fell from 0.034 to 0.008 %FS at ff_hot and from 0.022 to
+       0.002 %FS at tt, and the model's output-referred offset from 0.21 mV to about 0.002 mV.
+     - ``coupling`` bench and row ``coupling_top_plates`` (at most 2 aF) in
+       ``signoff/core.toml``, planted fault ``ota_rst_beside_vgp`` (20.8 aF); ``stage20``
+       ``offset_pct`` at every corner
+   * - RD2
+     - The hold noise is 558.6 uV at ff_hot, 187 uV of it below 100 kHz, most of that gate
+       current shot noise integrating on the top plates that only the bench inductor holds.
+     - risks noise at every hot corner
+     - Not fixed in this version. The noise bench does not print each group's share yet, and
+       the circuit's noise is left for the first-stage rework. This version reads 562 uV at
+       ff_hot.
+     - ``noise`` row and ``noise_groups`` in ``signoff/pending``
+   * - RD3
+     - At ff_hot the output common mode at the reads was 19 to 37 mV above vcm and still moving
+       by up to 1.9 mV/ns. In each gap between p1 and p2 the bottom plates floated and the input
+       switches' charge pulled the top-plate common mode down 90 mV. In reset they leaked to
+       about 1 V at the hot corners, and the first conversion after reset missed by 9.9 %FS
+       (RV2).
+     - risked the next stage, blocked judging the first conversions
+     - A new phase ``hold`` from the sequencer puts the bottom plates on the zero level in reset
+       and in the first half of each gap, and falls half a slot before p1 or p2 rises. The first
+       conversion after reset now reads as any other at every corner, so ``stage20`` and
+       ``stage5`` judge every conversion from the first. The output common mode at the reads is
+       still up to 29.7 mV from vcm at ff_hot and moves by up to 0.9 mV/ns: the first-stage
+       reset's charge at each p2 rise, the slow output loop at 5 MS/s and the tail in triode at
+       ff_hot, all three tied to ``vref1`` (``doc/attempts/cm_read.md``).
+     - logic bench rules on ``hold`` and fault ``sequencer_hold_late``; rows ``cm_read_20``,
+       ``cm_read_5``, ``cm_slope_20`` and ``cm_slope_5`` (pending)
+   * - RD4
+     - At ff_hot the second-stage NMOS XM9 and XM10 were in triode (Vds 0.179 V against 0.202 V
+       of Vdsat) under the fixed vcn2 shift.
+     - part of the A0 miss at ff_hot
+     - The shift resistor XR8 went from 10.9 to 13 um, and XM9 keeps 10 mV above Vdsat at ff_hot
+       and 35 mV or more at the other corners in the hold. A 16 um resistor gave 55 mV at ff_hot,
+       but the Vdsat of XM9 and of its cascode XM9c add to 0.36 V there, more than the 0.35 V of
+       the low end of the output swing, so XM9c fell into triode on full-scale residues and
+       ``stage20`` at ff_hot read 0.1017 %FS against 0.0957 %FS at 13 um (0.0951 %FS at 10.9 um).
+     - ``ota_gain`` prints every signal-path device's Vds minus Vdsat; row ``ota_margin`` (at
+       least 30 mV, pending for the first stage and for XM9 at ff_hot)
+   * - RD5
+     - The first-stage output level equals the second stage's Vgs, 0.49 V at ff_hot, so the tail,
+       the pair and the NMOS cascode sit at the edge of triode and A0 is 71.6 dB there.
+     - blocks the static budget at ff_hot and ss_hot
+     - Not fixed in this version (the first-stage rework). With RD1 fixed the residue rows are
+       met at every corner on this A0 (``stage20`` 0.0953 %FS at ff_hot).
+     - ``ota_a0``, ``ota_margin``, ``a0`` in ``signoff/pending``
+
+Review of the bottom-plate hold
+-------------------------------
+
+The hold of RD3 changed the sampling network and the sequencer, so it was reviewed before the
+benches judged it, by a reviewer who got only the specification, the plan and the changed
+netlists (``mdac``, ``bootstrap``, ``stage``, ``sequencer``). It simulated each case with the
+kit in decks of its own, with a behavioural amplifier in those decks only. Those decks stay
+outside the repository. Three of its decks were run again on the final netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - HR1
+     - Through three plain inverters the hold switches closed 100 to 200 ps before the
+       bootstrapped gates had fallen. At ff_hot with +FS the input pin dipped 15.5 mV more than
+       without the hold, and an odd half's input switch passed charge from the input into vrefn.
+     - low
+     - hold reaches the switches through two L = 0.5 um inverters and a NAND with itself, so
+       they close 0.23 to 0.37 ns after the input switches have opened and open at once. The
+       pin then dips as without the hold (0.8371 V at ff_hot).
+     - the reviewer's decks on the final netlist; ``stage20`` and ``mdac_switch`` at every
+       corner
+   * - HR2
+     - The 2 um hold switches left a bottom plate 106 mV off its level at the end of the hold
+       at ss_cold with +FS, and the top-plate common mode 14 mV off.
+     - low
+     - 6 um switches: within 14 mV at ss_cold and 23 mV at ss_hot, top-plate common mode 4 mV
+       off at ss_cold.
+     - the reviewer's decks on the final netlist
+   * - HR3
+     - ``holdp`` and ``holdn`` run to 16 gates across both capacitor arrays with no estimated
+       wire load.
+     - low
+     - 20 fF on each (XWHP, XWHN).
+     - every schematic run of ``mdac``
+
+The reviewer also named a risk it could not test without the amplifier: with the plates held,
+the top plates carry about -0.7 times the input difference in the gap (-0.35 V at full scale)
+while the amplifier is in reset. ``stage20`` converts +FS right after -FS and the reverse at
+every corner, and its leftover difference at each sampling instant stays at or below 0.0013 mV,
+so no charge of that state reaches the next conversion. The reviewer found the sequencer's
+``hold`` exact in Icarus (falls 1.5625 ns before every p1 and p2 rise, never overlaps them or a
+DAC drive, no unknown through reset and mode changes), the hold's own charge on the residue at
+most 16 uV, no crowbar between the references at the p2 fall, and the change free of ideal
+elements.
 
 Changes since the review
 ------------------------

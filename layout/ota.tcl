@@ -77,7 +77,7 @@ set size {
     XR1    {0.5  10.9 1}
     XR3    {0.5  22.2 1}
     XR5    {0.5  14   1}
-    XR8    {0.5  10.9 1}
+    XR8    {0.5  13   1}
     XCcp   {25.8 25.8 1}
     XCcn   {25.8 25.8 1}
     XCvcm  {45   45   1}
@@ -233,6 +233,7 @@ set break_space 0.3
 set tap_height 1.0
 set tap_space 0.6
 set tap_overhang 1.0
+set gate_overhang 0.18
 set power_nets {vss vdd}
 
 # PRIMITIVES
@@ -289,6 +290,10 @@ proc mos_cell {type w l} {
         set offset [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0 - $device_top($name)}]
         if {abs($offset - 0.22) > 0.001} {
             error "$name: gate contact [format %.3f $offset] um above the diffusion, the pads assume 0.22"
+        }
+        set overhang [expr {$device_top($name) - $w - [lindex [layer_bbox poly] 1]}]
+        if {abs($overhang - $::gate_overhang) > 0.001} {
+            error "$name: gate ends [format %.3f $overhang] um below the diffusion, the tracks assume $::gate_overhang"
         }
         load ota_work
     }
@@ -539,6 +544,9 @@ proc mirrored_tokens {blocks singles middle swap choice} {
 # costs most phase margin first (xp and xn set the second pole).
 set differential {{xp xn} {vop von} {mp mn} {dp dn} {sp sn} {vop9 von9} {vgn vgp}}
 
+# Nets that switch at every conversion or with the rate
+set switching {rst rstb lowrate lowrateb nhigh}
+
 # Tracks of a row from the top: a guard on the supply, then each half of each pair followed by
 # a guard, then the other nets. Every half thus runs between two guards, and the stripes and
 # stubs of both halves are drawn to the farther of their two tracks, so that each half sees
@@ -556,6 +564,69 @@ proc track_order {nets guard} {
     foreach net $nets {
         if {[lsearch $paired $net] < 0 && $net ne $guard} {
             lappend order $net
+        }
+    }
+    return $order
+}
+
+proc track_positions {order} {
+    set ys {}
+    set y -0.3
+    set last_width 0
+    foreach net $order {
+        set width [track_width $net]
+        if {$last_width > 0} {
+            set y [expr {$y - $last_width / 2.0 - $::track_space - $width / 2.0}]
+        }
+        lappend ys [snap $y]
+        set last_width $width
+    }
+    return $ys
+}
+
+proc gate_side {y width gate_end} {
+    if {$y - $width / 2.0 >= $gate_end} {
+        return over
+    }
+    if {$y + $width / 2.0 <= $gate_end - $::track_space} {
+        return beyond
+    }
+    return edge
+}
+
+# Where the gates of a row move, both halves of a pair run over the gates or both beyond their
+# ends. With the dp track over the ends of the input gates and dn beyond them, vgn coupled onto
+# dp 77 aF more than vgp onto dn. A pair that would straddle the ends moves down behind one
+# more guard. A net whose contacts reach equally far on both sides of the axis (fillers, the
+# tail of the input pair) goes above that guard if the row has one.
+proc clear_gate_ends {order guard gate_end fillers} {
+    set index 0
+    while {$index < [llength $order]} {
+        set net [lindex $order $index]
+        set other [lsearch $order [partner $net]]
+        if {[partner $net] eq "" || $other < $index} {
+            incr index
+            continue
+        }
+        set ys [track_positions $order]
+        set width [track_width $net]
+        if {[gate_side [lindex $ys $index] $width $gate_end] eq
+                [gate_side [lindex $ys $other] $width $gate_end]} {
+            incr index
+            continue
+        }
+        set filler ""
+        foreach later [lrange $order $index end] {
+            if {[lsearch $fillers $later] >= 0} {
+                set filler $later
+                break
+            }
+        }
+        if {$filler ne ""} {
+            set at [lsearch -start $index $order $filler]
+            set order [linsert [lreplace $order $at $at] $index $filler $guard]
+        } else {
+            set order [linsert $order $index $guard]
         }
     }
     return $order
@@ -723,24 +794,48 @@ proc plan_row {tokens} {
     set type [dict get [lindex $fingers 0] type]
     set guard [expr {$type eq "n" ? "vss" : "vdd"}]
 
+    set order [track_order $sd_nets $guard]
+    set moving 0
+    foreach net $gate_nets {
+        if {[partner $net] ne "" || [lsearch $::switching $net] >= 0} {
+            set moving 1
+        }
+    }
+    if {$moving} {
+        set shallowest $deepest
+        foreach finger $fingers {
+            set shallowest [expr {min($shallowest, [dict get $finger w])}]
+        }
+        set spans {}
+        foreach contact [dict values $contacts] {
+            lassign $contact cx net
+            if {![dict exists $spans $net]} {
+                dict set spans $net [list $cx $cx]
+            }
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $cx)}] [expr {max($high, $cx)}]]
+        }
+        set fillers {}
+        dict for {net span} $spans {
+            lassign $span low high
+            if {$net ne $guard && [partner $net] eq "" && $low < 0 && abs($low + $high) < 0.01} {
+                lappend fillers $net
+            }
+        }
+        set order [clear_gate_ends $order $guard [expr {-$shallowest - $::gate_overhang}] $fillers]
+    }
+
     # a second track of a net is a guard only, joined at the supply spines
     set sd_tracks {}
     set guards {}
-    set y -0.3
-    set last_width 0
-    foreach net [track_order $sd_nets $guard] {
-        set width [track_width $net]
-        if {$last_width > 0} {
-            set y [expr {$y - $last_width / 2.0 - $::track_space - $width / 2.0}]
-        }
+    foreach net $order y [track_positions $order] {
         if {[dict exists $sd_tracks $net] || [lsearch $sd_nets $net] < 0} {
-            lappend guards [snap $y]
+            lappend guards $y
         } else {
-            dict set sd_tracks $net [snap $y]
+            dict set sd_tracks $net $y
         }
-        set last_width $width
     }
-    set bottom [expr {min($tap_bottom, $y - $last_width / 2.0)}]
+    set bottom [expr {min($tap_bottom, $y - [track_width [lindex $order end]] / 2.0)}]
 
     set gate_tracks {}
     set y 0.77
@@ -982,15 +1077,28 @@ set vdd_well_runs {
 # crosses a pair's spines.
 set spine_order [concat {{vgn vgp} {dp dn} {sp sn} {vop9 von9} {xp xn} {mp mn} {vop von}} {
     vcn vcp vcn2 vpl1 vpl2 vzp vcmin vshift vcsh vpsh vcsh2 vref1 vrefz ntail ts nsink psig
-    pcon ibias nhigh lowrate lowrateb rst rstb cm1 cm1d cm2 r9 r9z k7 p7 k11 tail
+    pcon ibias cm1 cm1d cm2 r9 r9z k7 p7 k11
 }]
+
+# The tail follows the common mode of the inputs, so its spine runs on the axis, where it
+# couples onto both halves alike.
+set axis_spine tail
 set right_spines {vcn vcp vcn2 vpl1 vpl2 vzp vcmin vshift vcsh vpsh vcsh2}
+
+# Switching nets have two spines, mirrored about the axis and outside the gate tracks of the
+# input pair. Every differential row is mirrored with its halves exchanged, so the two spines
+# couple equally onto both halves. One spine over the pair lay above the gate stubs of one half
+# only and coupled rst onto vgp 24 aF more than onto vgn. Their pitch is wider than that of the
+# band to keep their load low, and a vss shield keeps the reset edges off the rate controls.
+set twin_spines {nhigh lowrateb lowrate vss rstb rst}
+set twin_clearance 1.2
+set twin_pitch 1.2
 
 # CAPACITORS AND RESISTORS
 # Decoupling capacitors stand in a column right of the rows with the level-shift resistors
 # above them, the compensation pair above the rows on either side of the axis.
 set decoupling {XCvcm XCvcn XCvcn2 XCvz XCvcp XCpl1 XCpl2}
-set level_shift {XR1 XR8 XR5 XR3}
+set level_shift {XR1 XR8 XR3 XR5}
 
 # BUILD
 cellname create ota_work
@@ -1085,11 +1193,11 @@ foreach net $block_nets {
     }
 }
 
-set spine_x {}
+set spine_x [dict create $axis_spine 0.0]
 set shields {}
 set next_left 1
 set next_right 1
-set listed {}
+set listed [list $axis_spine]
 foreach entry $spine_order {
     if {[llength $entry] == 2} {
         lassign $entry left right
@@ -1127,12 +1235,35 @@ foreach entry $spine_order {
         incr next_left
     }
 }
+
+# twin spines, beyond the ends of the input gate tracks
+set input_edge 0.0
+foreach gate [dict get $plans input_pair gates] {
+    set input_edge [expr {max($input_edge, abs([lindex $gate 0]) + 0.2)}]
+}
+set band [expr {max($next_left, $next_right) * $spine_pitch}]
+set x [expr {max($band, $spine_pitch * ceil(($input_edge + $twin_clearance + $spine_width / 2.0)
+    / $spine_pitch))}]
+set twin_x {}
+foreach net $twin_spines {
+    if {$net eq "vss"} {
+        lappend shields [snap [expr {-$x}]] [snap $x]
+    } elseif {[lsearch $needs_spine $net] >= 0} {
+        dict set spine_x $net [snap [expr {-$x}]]
+        dict set twin_x $net [snap $x]
+    } else {
+        continue
+    }
+    lappend listed $net
+    set band $x
+    set x [expr {$x + $twin_pitch}]
+}
+
 foreach net $needs_spine {
     if {[lsearch $listed $net] < 0} {
         error "net $net needs a spine but has no place in spine_order"
     }
 }
-set band [expr {max($next_left, $next_right) * $spine_pitch}]
 if {$band + 1.0 > $array_half} {
     error "the spine band (+-[format %.1f $band] um) is wider than the rows"
 }
@@ -1306,6 +1437,9 @@ dict for {key track} $tracks {
         set sx [dict get $spine_x $net]
         set x1 [expr {min($x1, $sx)}]
         set x2 [expr {max($x2, $sx)}]
+        if {[dict exists $twin_x $net]} {
+            set x2 [expr {max($x2, [dict get $twin_x $net])}]
+        }
         dict lappend spine_points $net [list $y m3]
     }
     if {$x2 - $x1 < 0.4} {
@@ -1339,11 +1473,16 @@ dict for {net points} $spine_points {
             rect $via [expr {$x - $half + 0.2}] [expr {$y - 0.2}] [expr {$x + $half - 0.2}] [expr {$y + 0.2}]
         }
     } else {
-        set x [dict get $spine_x $net]
-        rect m4 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
-        foreach point $points {
-            lassign $point y layer
-            square [expr {$layer eq "m3" ? "via3" : "via4"}] $x $y 0.1
+        set xs [list [dict get $spine_x $net]]
+        if {[dict exists $twin_x $net]} {
+            lappend xs [dict get $twin_x $net]
+        }
+        foreach x $xs {
+            rect m4 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
+            foreach point $points {
+                lassign $point y layer
+                square [expr {$layer eq "m3" ? "via3" : "via4"}] $x $y 0.1
+            }
         }
     }
 }

@@ -25,7 +25,7 @@ module stage_model_tb;
   logic       rst_n = 1'b0;
   logic       lowrate = 1'b0;
   logic [5:0] cmp;
-  logic       p1, p1e, p2, p2e, strobe, ready, mode;
+  logic       p1, p1e, p2, p2e, hold, strobe, ready, mode;
   logic [7:0] dacp, dacn;
   logic [2:0] code;
   real        vin = 0.0;
@@ -33,7 +33,8 @@ module stage_model_tb;
   real        residue;
 
   sequencer sequencer (
-      .clk, .rst_n, .lowrate, .cmp, .p1, .p1e, .p2, .p2e, .strobe, .dacp, .dacn, .code, .ready, .mode
+      .clk, .rst_n, .lowrate, .cmp, .p1, .p1e, .p2, .p2e, .hold, .strobe, .dacp, .dacn, .code, .ready,
+      .mode
   );
 
   stage_model stage (

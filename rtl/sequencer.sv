@@ -10,6 +10,7 @@ module sequencer (
     output logic       p1e,
     output logic       p2,
     output logic       p2e,
+    output logic       hold,      // bottom plates on their hold level
     output logic       strobe,
     output logic [7:0] dacp,      // half k of the p side to vrefp
     output logic [7:0] dacn,      // half k of the p side to vrefn
@@ -102,7 +103,8 @@ module sequencer (
   logic p1e_open;
   logic strobe_armed;
   logic p2e_open;
-  logic [5:0] captured;        // comparator outputs at the capture
+  logic [5:0] presorted;       // comparator outputs after the first layer of the sorting network
+  logic [5:0] captured;
   logic [2:0] count;
   logic [2:0] decision;
 
@@ -117,7 +119,7 @@ module sequencer (
       p1e_open     <= !strobe_window;
       strobe_armed <= strobe_window;
       p2e_open     <= !read_slot;
-      if (capture_slot) captured <= cmp;
+      if (capture_slot) captured <= presorted;
       decision     <= count;
     end
 
@@ -125,11 +127,28 @@ module sequencer (
   assign strobe = strobe_window && strobe_armed;
   assign p2e    = p2e_window && p2e_open;
 
+  // BOTTOM-PLATE HOLD
+  // hold rises with the p1 or p2 fall and drops at the middle of the gap slot, so its switches are
+  // open half a slot before the next p1 or p2 closes. It is high in reset and until the middle of
+  // the slot before the first p1.
+  logic hold_slot;
+  logic hold_first_half;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) hold_slot <= 1'b1;
+    else        hold_slot <= !next_p1 && !next_p2;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) hold_first_half <= 1'b1;
+    else        hold_first_half <= !(running && hold_slot);
+
+  assign hold = hold_slot && hold_first_half;
+
   // DECISION
-  // The comparators resolve late in the slot before the capture, so only their outputs are
-  // registered there. A sorting network makes the thermometer code in the half slot before p2
-  // rises. It moves any bubble to the top, so the number of ones is the code, and a bubble moves
-  // the code by one and never by four.
+  // The comparators resolve late in the slot before the capture, so only the first layer of the
+  // sorting network comes before the capture register, and the other four make the thermometer
+  // code in the half slot before p2 rises. The network moves any bubble to the top, so the number
+  // of ones is the code, and a bubble moves the code by one and never by four.
   function automatic logic [5:0] exchange(input logic [5:0] bits, input int upper, input int lower);
     exchange        = bits;
     exchange[upper] = bits[upper] | bits[lower];
@@ -138,9 +157,10 @@ module sequencer (
 
   logic [5:0] ones;            // ones[k] when at least k + 1 comparators fired
 
+  assign presorted = exchange(exchange(exchange(cmp, 0, 5), 1, 3), 2, 4);
+
   always_comb begin
     ones = captured;
-    ones = exchange(exchange(exchange(ones, 0, 5), 1, 3), 2, 4);
     ones = exchange(exchange(ones, 1, 2), 3, 4);
     ones = exchange(exchange(ones, 0, 3), 2, 5);
     ones = exchange(exchange(exchange(ones, 0, 1), 2, 3), 4, 5);
@@ -186,7 +206,7 @@ endmodule
 // Vector ports for ngspice's d_cosim, which maps a vector most significant bit first.
 module sequencer_cosim (
     input  logic [8:0]  in_bits,    // clk, rst_n, lowrate, cmp[5:0]
-    output logic [25:0] out_bits    // p1, p1e, p2, p2e, strobe, dacp[7:0], dacn[7:0], code[2:0], ready, mode
+    output logic [26:0] out_bits    // p1, p1e, p2, p2e, hold, strobe, dacp[7:0], dacn[7:0], code[2:0], ready, mode
 );
 
   sequencer core (
@@ -194,10 +214,11 @@ module sequencer_cosim (
       .rst_n  (in_bits[7]),
       .lowrate(in_bits[6]),
       .cmp    (in_bits[5:0]),
-      .p1     (out_bits[25]),
-      .p1e    (out_bits[24]),
-      .p2     (out_bits[23]),
-      .p2e    (out_bits[22]),
+      .p1     (out_bits[26]),
+      .p1e    (out_bits[25]),
+      .p2     (out_bits[24]),
+      .p2e    (out_bits[23]),
+      .hold   (out_bits[22]),
       .strobe (out_bits[21]),
       .dacp   (out_bits[20:13]),
       .dacn   (out_bits[12:5]),

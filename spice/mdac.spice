@@ -1,8 +1,8 @@
 * MDAC network: sampling and DAC capacitors, switches and their phase drivers
 
-.subckt mdac_inv in out vdd vss wn=1u wp=2u
-XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
-XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt mdac_inv in out vdd vss wn=1u wp=2u l=0.13u
+XMN out in vss vss sg13_lv_nmos w={wn} l={l}
+XMP out in vdd vdd sg13_lv_pmos w={wp} l={l}
 .ends mdac_inv
 
 * One 125 fF half on the reference side: onp closes the PMOS to vrefp, onn the NMOS to vrefn.
@@ -14,7 +14,7 @@ XMP bot onpb vrefp vdd sg13_lv_pmos w=10u l=0.13u ng=2   ; about 480 ohm at ss_h
 XMN bot onnd vrefn vss sg13_lv_nmos w=8u l=0.13u ng=2    ; about 480 ohm at ss_hot, Vgs 0.73 V
 .ends mdac_refsw
 
-.subckt mdac vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
+.subckt mdac vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2 hold
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 rst tpoff
 
@@ -81,6 +81,37 @@ XRN5 vdd vss bn5 vrefp vrefn dacn5 dacp5 mdac_refsw
 XRN6 vdd vss bn6 vrefp vrefn dacn6 dacp6 mdac_refsw
 XRN7 vdd vss bn7 vrefp vrefn dacn7 dacp7 mdac_refsw
 
+* BOTTOM-PLATE HOLD
+* Between the phases and in reset the bottom plates sit on the zero level, even halves on vrefp
+* and odd halves on vrefn, so the input switches' charge cannot pull the floating top plates'
+* common mode. hold rises on the same clock edge at which p1 or p2 falls, so the switches close
+* through a slow pair of stages and a NAND, 0.23 to 0.37 ns after the bootstrapped switches have
+* opened, and open at once when hold falls, half a slot before p1 or p2 rises. By then every
+* bottom plate is within 25 mV of its level at the slow corners.
+XHP0 bp0 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u        ; about 0.8 kohm at ss_hot
+XHP1 bp1 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u        ; about 0.7 kohm at ss_hot
+XHP2 bp2 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHP3 bp3 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHP4 bp4 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHP5 bp5 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHP6 bp6 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHP7 bp7 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHN0 bn0 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHN1 bn1 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHN2 bn2 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHN3 bn3 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHN4 bn4 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHN5 bn5 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XHN6 bn6 holdp vrefp vdd sg13_lv_pmos w=6u l=0.13u
+XHN7 bn7 holdn vrefn vss sg13_lv_nmos w=6u l=0.13u
+XI10 hold hold1 vdd vss mdac_inv wn=0.5u wp=1u l=0.5u
+XI11 hold1 hold2 vdd vss mdac_inv wn=0.5u wp=1u l=0.5u
+XHA1 holdp hold holda vss sg13_lv_nmos w=4u l=0.13u        ; NAND of hold and its delayed copy
+XHA2 holda hold2 vss vss sg13_lv_nmos w=4u l=0.13u
+XHA3 holdp hold vdd vdd sg13_lv_pmos w=4u l=0.13u
+XHA4 holdp hold2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XI13 holdp holdn vdd vss mdac_inv wn=4u wp=8u
+
 * TOP-PLATE SWITCHES
 * The n-wells sit on vcmin, not vdd: without body effect the switch still conducts
 * with only vcmin of Vsg.
@@ -119,5 +150,7 @@ XWBP bootp vss cparasitic c=10f
 XWBN bootn vss cparasitic c=10f
 XWTP tpg vss cparasitic c=15f
 XWRS rst vss cparasitic c=20f
+XWHP holdp vss cparasitic c=20f
+XWHN holdn vss cparasitic c=20f
 
 .ends mdac

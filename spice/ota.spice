@@ -110,7 +110,7 @@ XCvcp vcp vdd cap_cmim w=15u l=15u
 XMP8 vcn2 psig vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM9cr vcn2 vcn2 vcsh2 vss sg13_lv_nmos w=5u l=0.5u ng=1
 XMS8 vcsh2 pcon vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XR8 vcsh2 vss vss rppd w=0.5u l=10.9u $ 0.17 V on the common-source drains
+XR8 vcsh2 vss vss rppd w=0.5u l=13u $ 0.21 V on the common-source drains, the rest for XM9c at the low end of the swing
 XCvcn2 vcn2 vss cap_cmim w=15u l=15u
 
 * SECOND-STAGE REPLICA

@@ -2,12 +2,12 @@
 .include amp.spice
 .include subadc.spice
 
-.subckt stage vdd vss vinp vinn vrefp vrefn vcm ibias lowrate vop von p1 p1e p2 strobe
+.subckt stage vdd vss vinp vinn vrefp vrefn vcm ibias lowrate vop von p1 p1e p2 hold strobe
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + c5 c4 c3 c2 c1 c0
 
 * SAMPLING NETWORK
-xmdac vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2
+xmdac vdd vss vinp vinn vrefp vrefn vcmin vgp vgn vop von p1 p1e p2 hold
 + dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + rst tpoff mdac
 

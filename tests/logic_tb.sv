@@ -12,7 +12,7 @@ module logic_tb;
   logic       rst_n = 1'b1;
   logic       lowrate = 1'b0;
   logic [5:0] cmp;
-  logic       p1, p1e, p2, p2e, strobe, ready, mode;
+  logic       p1, p1e, p2, p2e, hold, strobe, ready, mode;
   logic [7:0] dacp, dacn;
   logic [2:0] code;
   real        vin = 0.0;
@@ -86,7 +86,7 @@ module logic_tb;
     set_lowrate_in_frame(1'b1);
     frames(RUN_FRAMES);
 
-    // 5 TO 20 MS/S IN THE HOLD
+    // 5 TO 20 MS/S IN P2
     @(posedge p2);
     lowrate = 1'b0;
     frames(RUN_FRAMES);
@@ -94,7 +94,7 @@ module logic_tb;
     set_lowrate_in_frame(1'b1);
     frames(3);
 
-    // ASYNCHRONOUS ASSERT IN THE HOLD PHASE
+    // ASYNCHRONOUS ASSERT IN P2
     wait (p2 === 1'b1);
     #700.0 rst_n = 1'b0;
     repeat (4) @(posedge clk);

@@ -112,6 +112,37 @@ test residue-leftover-order-2 {worst leftover last} -body {
     near [dict get $figures leftover_mv] 0.3
 } -result 1
 
+# OUTPUT COMMON MODE AT THE READS
+test residue-common-known {a common mode 12 mV above vcm, rising at 0.5 mV/ns, reads 12 mV and 0.5 mV/ns} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 common 0.012 common_slope 5e5}}]
+    list [expr {abs([dict get $figures cm_offset_mv] - 12.0) < 0.01}] [near [dict get $figures cm_slope_mv_ns] 0.5] \
+        [expr {[dict get $figures err_pct] < 1e-9}]
+} -result {1 1 1}
+
+test residue-common-below {a common mode below vcm and falling reads by its magnitude} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 common -0.004 common_slope -2e5}}]
+    list [expr {abs([dict get $figures cm_offset_mv] - 4.0) < 0.01}] [near [dict get $figures cm_slope_mv_ns] 0.2]
+} -result {1 1}
+
+test residue-common-order-1 {worst common mode and slope first} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 common 0.02 common_slope 1e6}
+        {vin 0.2 vr 0.5 halves 5 vout 0.3 role 1 common -0.003 common_slope 1e5}}]
+    list [expr {abs([dict get $figures cm_offset_mv] - 20.0) < 0.02}] [near [dict get $figures cm_slope_mv_ns] 1.0]
+} -result {1 1}
+
+test residue-common-order-2 {worst common mode and slope last} -body {
+    set figures [figures_of {{vin 0.2 vr 0.5 halves 5 vout 0.3 role 1 common -0.003 common_slope 1e5}
+        {vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 common 0.02 common_slope -1e6}}]
+    list [expr {abs([dict get $figures cm_offset_mv] - 20.0) < 0.02}] [near [dict get $figures cm_slope_mv_ns] 1.0]
+} -result {1 1}
+
+test residue-common-warm-up {the warm-up and overrange conversions stay out of the common-mode figures} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 3 common 0.05 common_slope 3e6}
+        {vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 common 0.001 common_slope 1e4}
+        {vin 0.6 vr 0.5 halves 7 vout 0.9 role 2 common -0.04 common_slope -2e6}}]
+    list [expr {abs([dict get $figures cm_offset_mv] - 1.0) < 0.01}] [near [dict get $figures cm_slope_mv_ns] 0.01]
+} -result {1 1}
+
 # BAD INPUT
 test residue-missing-file {a missing file stops with its name} -body {
     residue::main [file join $here cases no_such_waveform.txt]

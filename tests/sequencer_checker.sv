@@ -11,6 +11,7 @@ module sequencer_checker (
     input logic       p1e,
     input logic       p2,
     input logic       p2e,
+    input logic       hold,
     input logic       strobe,
     input logic [7:0] dacp,
     input logic [7:0] dacn,
@@ -26,9 +27,10 @@ module sequencer_checker (
 
   // RULES
   typedef enum int {
-    UNKNOWN, REST, RELEASE, FRAME_LENGTH,
-    P1_SLOTS, P1E_SLOTS, STROBE_SLOTS, P2_SLOTS, P2E_SLOTS,
+    UNKNOWN, REST, HOLD_IN_RESET, RELEASE, FRAME_LENGTH,
+    P1_SLOTS, P1E_SLOTS, STROBE_SLOTS, P2_SLOTS, P2E_SLOTS, HOLD_SLOTS,
     P1_P2_GAP, P1E_BEFORE_P1, P2E_BEFORE_P2, STROBE_GATED, STROBE_BEFORE_P2,
+    HOLD_OVERLAP, HOLD_BEFORE_P1, HOLD_BEFORE_P2, HOLD_DAC,
     DAC_OUTSIDE_P2, DAC_STEADY, DAC_DECISION,
     SUBADC, CODE, CODE_STEADY, READY, MODE_BOUNDARY, MODE_FOLLOWS,
     COVERAGE, TIMEOUT, RULES
@@ -38,6 +40,7 @@ module sequencer_checker (
     case (rule)
       UNKNOWN:          return "unknown_output";
       REST:             return "rest_in_reset";
+      HOLD_IN_RESET:    return "hold_in_reset";
       RELEASE:          return "reset_release";
       FRAME_LENGTH:     return "frame_length";
       P1_SLOTS:         return "p1_slots";
@@ -45,11 +48,16 @@ module sequencer_checker (
       STROBE_SLOTS:     return "strobe_slots";
       P2_SLOTS:         return "p2_slots";
       P2E_SLOTS:        return "p2e_slots";
+      HOLD_SLOTS:       return "hold_slots";
       P1_P2_GAP:        return "p1_p2_gap";
       P1E_BEFORE_P1:    return "p1e_before_p1";
       P2E_BEFORE_P2:    return "p2e_before_p2";
       STROBE_GATED:     return "strobe_gated";
       STROBE_BEFORE_P2: return "strobe_before_p2";
+      HOLD_OVERLAP:     return "hold_overlap";
+      HOLD_BEFORE_P1:   return "hold_before_p1";
+      HOLD_BEFORE_P2:   return "hold_before_p2";
+      HOLD_DAC:         return "hold_dac";
       DAC_OUTSIDE_P2:   return "dac_outside_p2";
       DAC_STEADY:       return "dac_steady";
       DAC_DECISION:     return "dac_decision";
@@ -123,7 +131,7 @@ module sequencer_checker (
   real  frame_input;
   bit   frame_judged;              // the sub-ADC agreed with the ideal code
 
-  logic last_p1, last_p1e, last_p2, last_p2e, last_mode;
+  logic last_p1, last_p1e, last_p2, last_p2e, last_hold, last_mode;
   logic [7:0] last_dacp, last_dacn;
   logic [2:0] last_code;
 
@@ -156,7 +164,10 @@ module sequencer_checker (
   always @(negedge rst_n)
     if (enabled) begin
       #(100.0);
-      if (!rst_n) check_rest("just after the reset assert");
+      if (!rst_n) begin
+        check_rest("just after the reset assert");
+        check_hold_in_reset("just after the reset assert");
+      end
     end
 
   task automatic sample(input logic rising);
@@ -174,9 +185,9 @@ module sequencer_checker (
       end
     end
 
-    if (^{p1, p1e, p2, p2e, strobe, dacp, dacn, code, ready, mode} === 1'bx)
-      fail(UNKNOWN, $sformatf("p1 %b p1e %b p2 %b p2e %b strobe %b dacp %b dacn %b code %b ready %b mode %b",
-                              p1, p1e, p2, p2e, strobe, dacp, dacn, code, ready, mode));
+    if (^{p1, p1e, p2, p2e, hold, strobe, dacp, dacn, code, ready, mode} === 1'bx)
+      fail(UNKNOWN, $sformatf("p1 %b p1e %b p2 %b p2e %b hold %b strobe %b dacp %b dacn %b code %b ready %b mode %b",
+                              p1, p1e, p2, p2e, hold, strobe, dacp, dacn, code, ready, mode));
 
     if (rst_n !== 1'b1) begin
       in_frame = 1'b0;
@@ -184,6 +195,7 @@ module sequencer_checker (
       next_code = 0;
       frame_judged = 1'b0;
       check_rest("in reset");
+      check_hold_in_reset("in reset");
       check_mode_follows("in reset");
     end else if (!in_frame) begin
       if (!waiting) begin
@@ -198,6 +210,9 @@ module sequencer_checker (
       end else begin
         check_rest("after the release, before the first frame");
         check_mode_follows("after the release, before the first frame");
+        // hold falls in the middle of the slot before the first p1, so one low sample is allowed.
+        if (hold !== 1'b1 && last_hold !== 1'b1)
+          fail(HOLD_IN_RESET, "hold low for more than half a slot after the release, before the first frame");
       end
     end else begin
       half_index++;
@@ -218,6 +233,7 @@ module sequencer_checker (
     last_p1e = p1e;
     last_p2 = p2;
     last_p2e = p2e;
+    last_hold = hold;
     last_mode = mode;
     last_dacp = dacp;
     last_dacn = dacn;
@@ -228,6 +244,10 @@ module sequencer_checker (
     if ({p1, p1e, p2, p2e, strobe, dacp, dacn, code, ready} !== {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 8'h00, 8'h00, 3'd0, 1'b0})
       fail(REST, $sformatf("%s: p1 %b p1e %b p2 %b p2e %b strobe %b dacp %b dacn %b code %0d ready %b",
                            where, p1, p1e, p2, p2e, strobe, dacp, dacn, code, ready));
+  endtask
+
+  task automatic check_hold_in_reset(input string where);
+    if (hold !== 1'b1) fail(HOLD_IN_RESET, $sformatf("%s: hold %b", where, hold));
   endtask
 
   // Three rising edges after lowrate moves, the synchroniser has passed it on.
@@ -271,21 +291,24 @@ module sequencer_checker (
 
   // FRAME POSITIONS
   // Frame of 2 * phase_slots slots: p1 in slots 0 to phase_slots - 2, the strobe from the middle of
-  // slot phase_slots - 2 to the end of slot phase_slots - 1, p2 in slots phase_slots to the last but one.
+  // slot phase_slots - 2 to the end of slot phase_slots - 1, p2 in slots phase_slots to the last but
+  // one, hold in the first halves of slot phase_slots - 1 and the last slot.
   task automatic judge_frame();
-    bit  want_p1, want_p1e, want_strobe, want_p2, want_p2e, want_ready;
+    bit  want_p1, want_p1e, want_strobe, want_p2, want_p2e, want_hold, want_ready;
 
     want_p1     = half_index < 2 * (phase_slots - 1);
     want_p1e    = half_index < 2 * (phase_slots - 2) + 1 || half_index >= 2 * (slots - 1);
     want_strobe = half_index >= 2 * (phase_slots - 2) + 1 && half_index < 2 * phase_slots;
     want_p2     = half_index >= 2 * phase_slots && half_index < 2 * (slots - 1);
     want_p2e    = half_index >= 2 * phase_slots && half_index < 2 * (slots - 2) + 1;
+    want_hold   = half_index == 2 * (phase_slots - 1) || half_index == 2 * (slots - 1);
 
     if (p1 !== want_p1)         fail(P1_SLOTS, position("p1", p1, want_p1));
     if (p1e !== want_p1e)       fail(P1E_SLOTS, position("p1e", p1e, want_p1e));
     if (strobe !== want_strobe) fail(STROBE_SLOTS, position("strobe", strobe, want_strobe));
     if (p2 !== want_p2)         fail(P2_SLOTS, position("p2", p2, want_p2));
     if (p2e !== want_p2e)       fail(P2E_SLOTS, position("p2e", p2e, want_p2e));
+    if (hold !== want_hold)     fail(HOLD_SLOTS, position("hold", hold, want_hold));
 
     // Decision of this frame, from the held input at the strobe rise
     if (strobe === 1'b1 && !strobe_seen) begin
@@ -353,6 +376,17 @@ module sequencer_checker (
 
     if (strobe === 1'b1 && p1e !== 1'b0) fail(STROBE_GATED, "strobe high while the top plates are held (p1e high)");
     if (strobe === 1'b1 && p2 !== 1'b0) fail(STROBE_BEFORE_P2, "strobe high in p2");
+
+    // Samples are half a slot apart and outputs move only at clock edges, so hold low at the
+    // sample before a rise means that it fell at least 1.56 ns before.
+    if (hold === 1'b1 && (p1 === 1'b1 || p2 === 1'b1))
+      fail(HOLD_OVERLAP, $sformatf("hold high with p1 %b p2 %b", p1, p2));
+    if (p1 === 1'b1 && last_p1 === 1'b0 && last_hold !== 1'b0)
+      fail(HOLD_BEFORE_P1, "p1 rose with hold high half a slot before");
+    if (p2 === 1'b1 && last_p2 === 1'b0 && last_hold !== 1'b0)
+      fail(HOLD_BEFORE_P2, "p2 rose with hold high half a slot before");
+    if (hold === 1'b1 && (dacp !== 8'h00 || dacn !== 8'h00))
+      fail(HOLD_DAC, $sformatf("dacp %b dacn %b while hold is high", dacp, dacn));
 
     if (p2 !== 1'b1 && (dacp !== 8'h00 || dacn !== 8'h00))
       fail(DAC_OUTSIDE_P2, $sformatf("dacp %b dacn %b while p2 is low", dacp, dacn));

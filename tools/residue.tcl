@@ -4,6 +4,10 @@ namespace eval residue {
     variable columns {vinp vinn vrefp vrefn vop von p1e p2e role
         dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7}
     variable roles {0 judged 1 full_scale 2 overrange 3 warm_up}
+    # The benches' vcm pin, which carries no current
+    variable vcm 0.6
+    # Span before each read over which the output common mode's slope is taken
+    variable slope_span 1e-9
 }
 
 # CONVERSIONS
@@ -11,9 +15,13 @@ namespace eval residue {
 # of the references under the ladder's current is no error of the stage. The residue is read
 # where the next p2e fall begins (98 % of the logic level): the next stage's switch feeds its
 # gate edge through to the outputs from the first part of that edge on, and that kick is the
-# next stage's error. D is read at the same instant from the p-side halves on vrefp.
+# next stage's error. D is read at the same instant from the p-side halves on vrefp. The output
+# common mode is read there too, with its slope over the nanosecond before, because the next
+# stage samples it with the residue.
 proc residue::conversions {table} {
     variable roles
+    variable vcm
+    variable slope_span
     set high [waveform::maximum $table p1e]
     set logic_level [expr {$high / 2.0}]
     set samples [waveform::crossings $table p1e $logic_level fall]
@@ -42,13 +50,17 @@ proc residue::conversions {table} {
         set level [expr {$halves - 4}]
         set vout [expr {[waveform::value $table vop $read] - [waveform::value $table von $read]}]
         set leftover [expr {[waveform::value $table vop $sample] - [waveform::value $table von $sample]}]
+        set common [expr {([waveform::value $table vop $read] + [waveform::value $table von $read]) / 2.0}]
+        set earlier [expr {$read - $slope_span}]
+        set common_before [expr {([waveform::value $table vop $earlier] + [waveform::value $table von $earlier]) / 2.0}]
         set ideal [expr {4.0 * $vin - $level * $vr}]
         set role_value [expr {round([waveform::value $table role $sample])}]
         if {![dict exists $roles $role_value]} {
             error "conversion at [format %.4g $sample] s has role $role_value, which is none of [dict keys $roles]"
         }
         lappend found [dict create sample $sample read $read vin $vin vr $vr level $level vout $vout \
-            ideal $ideal leftover $leftover error_pct [expr {($vout - $ideal) * 100.0}] role [dict get $roles $role_value]]
+            ideal $ideal leftover $leftover error_pct [expr {($vout - $ideal) * 100.0}] role [dict get $roles $role_value] \
+            common_offset [expr {$common - $vcm}] common_slope [expr {($common - $common_before) / $slope_span}]]
     }
     if {![llength $found]} {
         error "no conversion was found (no p1e fall followed by a p2e fall)"
@@ -62,14 +74,22 @@ proc residue::conversions {table} {
 # output difference at each sampling instant. offset_pct is the mean error of the judged
 # conversions and spread_pct their worst distance from it: an amplifier offset moves every
 # residue alike, which the later stages' redundancy takes as an offset of the whole converter.
+# cm_offset_mv and cm_slope_mv_ns are the worst output common mode at the reads, from vcm and
+# in mV/ns, over the judged conversions and full-scale steps.
 proc residue::figures {conversions} {
     set worst -1
     set worst_full_scale -1
     set worst_overrange -1
     set worst_leftover 0.0
+    set worst_common 0.0
+    set worst_slope 0.0
     set judged {}
     foreach conversion $conversions {
         set worst_leftover [expr {max($worst_leftover, abs([dict get $conversion leftover]))}]
+        if {[dict get $conversion role] in {judged full_scale}} {
+            set worst_common [expr {max($worst_common, abs([dict get $conversion common_offset]))}]
+            set worst_slope [expr {max($worst_slope, abs([dict get $conversion common_slope]))}]
+        }
         set size [expr {abs([dict get $conversion error_pct])}]
         switch [dict get $conversion role] {
             overrange {
@@ -99,6 +119,8 @@ proc residue::figures {conversions} {
     }
     dict set figures offset_pct $offset
     dict set figures spread_pct $spread
+    dict set figures cm_offset_mv [expr {$worst_common * 1e3}]
+    dict set figures cm_slope_mv_ns [expr {$worst_slope * 1e-6}]
     if {$worst_full_scale >= 0} {
         dict set figures fs_err_pct $worst_full_scale
     }
@@ -116,11 +138,12 @@ proc residue::main {path} {
     }
     set index 0
     foreach conversion $conversions {
-        puts [format "conversion %2d %-10s vin %8.2f mV  vr %8.3f mV  D %+d  residue %8.3f mV  ideal %8.3f mV  error %+.4f %%FS  leftover %+.4f mV" \
+        puts [format "conversion %2d %-10s vin %8.2f mV  vr %8.3f mV  D %+d  residue %8.3f mV  ideal %8.3f mV  error %+.4f %%FS  leftover %+.4f mV  cm %+.2f mV  cm slope %+.3f mV/ns" \
             [incr index] [dict get $conversion role] [expr {[dict get $conversion vin] * 1e3}] \
             [expr {[dict get $conversion vr] * 1e3}] [dict get $conversion level] \
             [expr {[dict get $conversion vout] * 1e3}] [expr {[dict get $conversion ideal] * 1e3}] \
-            [dict get $conversion error_pct] [expr {[dict get $conversion leftover] * 1e3}]]
+            [dict get $conversion error_pct] [expr {[dict get $conversion leftover] * 1e3}] \
+            [expr {[dict get $conversion common_offset] * 1e3}] [expr {[dict get $conversion common_slope] * 1e-6}]]
     }
     dict for {name value} [figures $conversions] {
         puts [format "%s = %.6g" $name $value]

@@ -15,6 +15,7 @@ vp1e p1e 0 0
 vp2 p2 0 {vdd}
 vp2e p2e 0 {vdd}
 vp2e_b p2e_b 0 0
+vbottom_hold hold 0 0
 vdac_on dac_on 0 {vdd}
 vdac_off dac_off 0 0
 rdacp0 dacp0 dac_on 1

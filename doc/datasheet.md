@@ -21,7 +21,7 @@ from one 1.08 to 1.32 V supply over -20 to 100 C.
 | `vop`, `von` | out | residue, 0.6 V common mode | valid at the fall of `p2e` |
 | `p2e` | out | end of the next stage's sampling | |
 | `code[2:0]` | out | D + 3, 0 to 6 | registered once a conversion |
-| `ready` | out | low for 64 frames after reset or a mode change | the benches judge conversions from the third after reset on |
+| `ready` | out | low for 64 frames after reset or a mode change | the benches judge every conversion from the first after reset |
 
 
 ## Timing
@@ -34,9 +34,10 @@ phases stretch to 31 slots. The table gives the 20 MS/s frame.
 | `p1` | slots 0 to 6 | bottom plates track the input |
 | `p1e` | from the `p2` fall to the middle of slot 6 | top plates held at `vcmin` |
 | `strobe` | middle of slot 6 to the end of slot 7 | the comparators fire on `strobe` AND `tpoff` |
-| capture | middle of slot 7 | comparator outputs registered one slot after the strobe, the decision at the next falling edge |
+| capture | middle of slot 7 | comparator outputs, through the first layer of the sorting network, registered one slot after the strobe; the decision at the next falling edge |
 | `p2` | slots 8 to 14 | hold; DAC drive is the registered decision |
 | `p2e` | slot 8 to the middle of slot 14 | the residue is read as its fall begins |
+| `hold` | first halves of slots 7 and 15, and throughout reset | bottom plates on the zero level, even halves on `vrefp`, odd halves on `vrefn` |
 | reset | whenever `p2` is low | outputs, first-stage outputs and Miller capacitor nodes shorted pairwise |
 
 These rules hold at every corner:
@@ -44,6 +45,8 @@ These rules hold at every corner:
 - `p1` and `p2` never overlap, with at least one slot between them.
 - `p1e` falls before `p1`, and `p2e` before `p2`.
 - No reference switch closes before `p2` rises, and the DAC drive never changes while `p2` is high.
+- `hold` is high only while neither `p1` nor `p2` is, and falls half a slot before either rises.
+  Its switches close about 0.3 ns after the input and reference switches have opened.
 - The reset switches open only when the reference switches close.
 - The comparators fire only after the top-plate switches have opened. Their clock is the strobe
   gated by `tpoff`, a buffered copy of the driven gate of those switches, so a decision's kickback
@@ -58,7 +61,9 @@ These rules hold at every corner:
 
 A change of `lowrate` is applied at the next frame boundary, or at once while `rst_n` is low, and
 `ready` then stays low for 64 frames while the bias settles. In reset the phases rest with `p1e`
-high and every reset switch closed, so the stage starts from a defined state.
+and `hold` high and every reset switch closed, so the stage starts from a defined state with the
+bottom plates on the zero level, and the first conversion after reset is already within the
+residue limits.
 
 ## Figures
 

@@ -37,3 +37,12 @@ residue reads 0.02 %FS high whatever its sign), which the schematic does not hav
 full-scale steps miss by 0.115 %FS: a gain error of 0.09 %FS, the static error of A0 = 71.6 dB
 with beta near 0.165, plus the same offset. The A0 attempts are in `doc/attempts/a0.md`; without
 a higher A0 at ff_hot this row stays open.
+
+| # | Change | tt | Other corners |
+|---|---|---|---|
+| 10 | Switching nets of `ota` routed symmetrically (design review RD1), bottom plates held in reset and in the gaps, vcn2 shift at 13 um, every conversion judged from the first after reset | 0.021 / 0.021 | ss_cold 0.019 / 0.018, ss_hot 0.044 / 0.043, ff_cold 0.014 / 0.014, ff_hot 0.095 / 0.095 |
+
+Attempt 10 meets both rows at every corner. At ff_hot the full-scale steps read +0.101 and
+-0.102 %FS on the vcn2 shift of 16 um and +0.095 and -0.095 %FS on 13 um, with the offset down
+to 0.008 %FS, so what is left is the static error of A0 = 72 dB. The margin to the limit at
+ff_hot is small until the first-stage rework raises A0 there.

@@ -26,3 +26,11 @@ same current (longer or degenerated loads, which needs the headroom that A0 also
 ff_hot) together with a moderately larger Cc and first stage.
 
 Best figure: 558.7 uV at ff_hot on the drawn core with Cc = 1.0 pF, the version kept.
+
+On the version with the switching nets of `ota` rerouted, the bottom plates held and the vcn2
+shift at 13 um, `noise` reads 530, 541 and 562 uV at tt, ss_hot and ff_hot. The hold switches
+add nothing (558.62 against 558.61 uV at ff_hot on the core before). A cascode finger under the
+nulling sink, which was tried for the design review's RV5, added 10 uV at ff_hot on the schematic
+(551.9 to 562.0 uV) and was taken out, and the vcn2 shift costs about 1.5 uV a micrometre of its
+resistor (568.8 uV at 10.9 um, 577.1 uV at 16 um, both with that finger). The circuit's noise is
+left for the first-stage rework (design review RD2).

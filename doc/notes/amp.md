@@ -6,7 +6,7 @@ The amplifier is a telescopic cascode first stage (NMOS pair, NMOS and PMOS casc
 
 Whenever `rst` is high (p2 low) three long-channel transmission gates short the first-stage outputs (xp to xn), the first-stage side of the two Miller capacitors (mp to mn) and, in `mdac`, the outputs, so neither Cf nor Cc carries a differential charge into the next hold. The nulling devices have seven fingers of the replica's size, so the nulling resistance is a seventh of the replica finger's.
 
-The second stage sets the first-stage output level. Each side is a short common-source NMOS (20 fingers of 1 um at L = 0.13 um, 10 uA a finger) under an NMOS cascode (20 fingers of 5 um at L = 0.5 um) whose gate `vcn2` holds the common-source drains near 0.17 V at 20 MS/s. The loads are PMOS at 200 uA a side. Half of each load is fixed at L = 1 um for output resistance, the other half is controlled by cm2 at L = 0.5 um, because the controlled half at L = 1 um put 4 pF on cm2 and cost the loop its margin. `vref1` is 0.58 V at tt, 0.65 V at ss_cold and 0.49 V at ff_hot. The NMOS stack under it is 0.16 V for the tail, 0.2 V for the pair and 0.22 V for the first-stage cascode at tt.
+The second stage sets the first-stage output level. Each side is a short common-source NMOS (20 fingers of 1 um at L = 0.13 um, 10 uA a finger) under an NMOS cascode (20 fingers of 5 um at L = 0.5 um) whose gate `vcn2` holds the common-source drains near 0.21 V at 20 MS/s. A larger shift would keep the NMOS further from triode in the hold, but its Vdsat and the cascode's add to 0.36 V at ff_hot, and the low end of the output swing is 0.35 V (see Failures met). The loads are PMOS at 200 uA a side. Half of each load is fixed at L = 1 um for output resistance, the other half is controlled by cm2 at L = 0.5 um, because the controlled half at L = 1 um put 4 pF on cm2 and cost the loop its margin. `vref1` is 0.58 V at tt, 0.65 V at ss_cold and 0.49 V at ff_hot. The NMOS stack under it is 0.16 V for the tail, 0.2 V for the pair and 0.22 V for the first-stage cascode at tt.
 
 The cascode in the second stage is a change to the planned architecture, which has a plain common-source second stage. It was added because that stage gave only 24 to 26 dB. NMOS gm/gds in this kit is 6 to 12 for a short device at the 0.15 to 0.3 V of Vds the stage allows and at most about 25 at L = 1 um, so A0 could not reach the specification's 81.7 dB with the common-source stage whatever the sizing. With the cascode the second stage gives 37 dB at tt and A0 rose from 68.4 to 83.1 dB (`loops`, tt, lowrate 0). The short device runs at a lower density than the old L = 0.3 um one for the same `vref1`, so gm2 is higher and pm_dm rose as well. It still needs the review that an architecture change gets.
 
@@ -15,8 +15,8 @@ Every bias comes from `ibias` through replica legs that copy one finger of the d
 - The tail leg stacks one pair finger (gate on `vcmin`) over one tail finger, so the tail replica sees the tail's own Vds.
 - The `vcmin` leg is a pair finger whose source sits on an rppd shift (`vshift`, 0.17 V at tt), so the tail keeps that Vds in the hold phase.
 - The NMOS cascode leg sets `vcn` from a cascode finger on a 0.36 V rppd shift. The PMOS cascode leg sets `vcp` from a cascode finger under a 0.22 V shift from vdd.
-- The second-stage cascode leg sets `vcn2` from a cascode finger on a 0.17 V rppd shift.
-- The second-stage leg sets `vref1`. Its common-source finger sits under its own cascode finger on `vcn2`, because the short device at a Vds of 0.17 V carries only about 65 % of its diode current. A second copy of that leg (`vrefz`) carries a nulling-device finger as a PMOS diode over a sink, and its gate node `vzp` drives the nulling devices. Each nulling device has its own well on its first-stage side, as does the replica finger, so its Vsg is the replica's and its resistance follows 1/gm2 with mode and corner.
+- The second-stage cascode leg sets `vcn2` from a cascode finger on a 0.21 V rppd shift.
+- The second-stage leg sets `vref1`. Its common-source finger sits under its own cascode finger on `vcn2`, because the short device at the shifted Vds carries only about 65 % of its diode current. A second copy of that leg (`vrefz`) carries a nulling-device finger as a PMOS diode over a sink, and its gate node `vzp` drives the nulling devices. Each nulling device has its own well on its first-stage side, as does the replica finger, so its Vsg is the replica's and its resistance follows 1/gm2 with mode and corner.
 - Two PMOS diodes (`vpl1`, `vpl2`) copy one load finger of each stage and bias the fixed part of the loads. Their sinks sit under NMOS cascode fingers on `vcn`, and the `vpl1` finger under a PMOS cascode finger on `vcp`, so each replica finger sees the Vds of the device it stands for.
 
 At 5 MS/s the `lowrate` pin cuts the signal reference from 40 uA to 10 uA by grounding the gate of three quarters of its mirror. The level-shift currents (20 uA each) come from a separate line and keep their value.
@@ -158,13 +158,14 @@ On the drawn core Cc = 1.5 pF gave 478, 493 and 507 uV at tt, ss_hot and ff_hot,
 - **Margin read against a skewed start.** The first signed margin was taken against the phase at 1 kHz. The inductor DC path still turns that phase by up to 11 degrees at ff_hot, and an `rshunt` of 1e12 ohm moved it by 5 degrees more, which moved pm_dm by the same amount. The margin is now taken against the nominal start, 0 or 180 degrees.
 - **Larger Miller capacitor.** Cc = 1.5 pF brought the hold noise at ff_hot from 558.7 to 507 uV on the drawn core, but `stage20` at ss_hot went from 0.061 to 0.237 %FS and at tt from 0.045 to 0.072 %FS. The hold at ss_hot is settling-limited, so Cc is back at 1.0 pF.
 - **Hold-level transient stopped at its first steps.** With the drawn core simulated as joined fingers, the transient of `loops` that checks the hold levels stopped with a timestep too small in five of the ten locked runs, each time at a different bench node (vrefp, vcm, ibias, lowrate), and a run with only the operating point and that transient stopped the same way. Cause: the 1e9 H of the DC path, which leave the transient's matrix ill-conditioned. Neither reltol 1e-3 nor trapezoidal integration cured it. Fix: the inductors are 10 H during that transient only, which changes the hold levels by less than 0.02 mV against 1 H and 100 H.
+- **Second stage in triode at ff_hot.** With the vcn2 shift resistor at 10.9 um, XM9 had 0.179 V of Vds against 0.202 V of Vdsat at ff_hot (design review RD4). At 16 um it kept 55 mV of margin in the hold, but XM9c then fell into triode on full-scale residues, where an output sits at 0.35 V, and `stage20` at ff_hot read 0.1017 against 0.0951 %FS. At 13 um XM9 keeps 10 mV at ff_hot and 35 mV or more elsewhere, and `stage20` reads 0.0957 %FS there.
 - **Amplifier step read inside the next stage's kick.** `amp_step` read 0.042 %FS at tt against 0.0031 for the same steps in `stage20`. Both were read at 90 % of the p2e fall, where the next stage's gate edge had started to feed through. Read at 98 %, `amp_step` gives 0.014 %FS at tt.
 
 ## Open problems
 
 - **A0 at the hot corners.** The large-signal A0 is 82.5 dB at tt but 76.8 dB at ss_hot and 71.6 dB at ff_hot (`loops`, 20 MS/s, schematic), against the 81.7 dB of the static budget. At ff_hot `vref1` falls to 0.49 V and the tail, the pair and the NMOS cascode all sit at the edge of triode. Three attempts are recorded in `doc/attempts/a0.md`. A gain-boosted (regulated) first-stage NMOS cascode would lift the first stage by more than 20 dB without more headroom, but it is a change of the architecture and needs its own review.
 - **Input common mode.** An input common mode 50 mV away from 0.6 V collapses the output common mode at ff_hot (RV1 in `doc/design_review.rst`). The tail needs Vds margin there and cmfb1 and cmfb2 more range.
-- **Recovery from a large common-mode kick.** After reset at the hot corners the first sampling phase kicks vcmin by up to 0.17 V, and at 5 MS/s the output common mode then swings from rail to rail for about 400 ns (RV2). The small-signal loops are sound (`cm_step` rings by less than 10 %), but vcmin is restored by its 10 uA replica leg alone (2.5 uA at 5 MS/s) against about 5.5 pF.
-- **Nulling sink.** XMNz is out of saturation at ss_cold and ff_hot (RV5); it needs a cascode finger on vcn like the load replica sinks.
+- **Output common mode at the reads.** With the bottom plates held in reset and in the gaps (RV2, RD3), the first conversion after reset is as good as any other, but the output common mode at the reads is still up to 30 mV from vcm at ff_hot. The first-stage reset's charge at each p2 rise, the slow output loop at 5 MS/s and the tail in triode at ff_hot cause it (`doc/attempts/cm_read.md`).
+- **Nulling sink.** XMNz is out of saturation at every corner (RV5). A cascode finger on vcn was tried and taken out, since vzp sits near 0.1 V; the sink needs a higher `vref1`.
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.
 - **Noise.** The hold noise on the drawn core is 558.7 uV at ff_hot against 550 (and the aim of 450). A larger Miller capacitor alone would not reach the aim, because about 410 uV of the total does not depend on Cc, and it slows the hold at ss_hot (see Hold noise and `doc/attempts/noise.md`).

@@ -49,16 +49,19 @@ apart (the `p1e` fall before the `p1` fall).
 
 ## Results
 
-From `signoff sim signoff/mdac.toml flow --out build/lead_flow`, on the sequencer that registers
-the comparator outputs at the capture (about 2.5 minutes on two cores):
+From `make flow` on the sequencer with `hold` and the first layer of the sorting network before
+the capture (232 s on two cores, 3 min 52 s with synthesis and the figures):
 
 | Figure | Value | Where |
 |---|---|---|
-| `setup_ns` | 0.013 ns | slow, `captured[3]` through the sorting network into `dacp` (half a period) |
-| `hold_ns` | 0.073 ns | fast, `reset_sync[0]` to `reset_sync[1]` |
+| `setup_ns` | 0.149 ns | slow, `captured[4]` through the last four layers of the sorting network into `dacp[3]` (half a period) |
+| `hold_ns` | 0.062 ns | fast, `reset_sync[0]` to `reset_sync[1]` |
 | `violations` | 0 | routing DRC 0, antenna nets 0, slew, capacitance and fanout 0, deck 0 |
 
-The worst output path of the first routed block had 0.48 ns of slack at slow (`p2e`).
+The `cmp` inputs keep 0.61 ns of setup slack at slow into the capture registers. The `hold`
+output has 0.57 ns of setup slack at slow and 0.27 ns of hold slack, from an OpenSTA run on
+`6_final.odb` and `6_final.spef` with the flow's constraints and both corners. The worst output
+path of the first routed block had 0.48 ns of slack at slow (`p2e`).
 
 `violations` adds the detailed router's DRC count and the antenna nets of its last check
 (`5_2_route.json`), the slew, capacitance and fanout violations of the final report
@@ -69,16 +72,15 @@ once the chip is filled, so those 15 results are printed by name and not counted
 
 ## Netlist against the power bench
 
-The flow keeps every logic cell of `build/synth/sequencer.v` under its own name (212 cells). The
-routed netlist (`6_final.v`, 303 cells without fill) differs from it where the flow adds or
-resizes cells, and the power bench simulates none of these:
+The flow keeps 212 of the 232 cells of `build/synth/sequencer.v` under their own names. The
+routed netlist (`6_final.v`, 301 cells without fill) differs from it where the flow adds, removes
+or resizes cells, and the power bench simulates none of these:
 
-- cells upsized by the repair (five `nor3_1`, five `nor2_1` and four `dfrbpq_1` to their `_2`
-  drive);
-- the `insbuf` buffers removed, and input and output buffers on the ports;
-- the inverters that clock the falling-edge registers copied beside those registers;
-- a tie cell for each tied input;
-- repair buffers, clock buffers (`buf_4`) and dummy clock loads.
+- cells upsized by the repair (one `nor2_1` and one `nor3_1` to their `_2` drive);
+- the five `insbuf` buffers removed, and input (8) and output (25) buffers on the ports;
+- the 13 inverters that clock the falling-edge registers replaced by copies beside those registers;
+- the two tie cells replaced by one for each tied input (six);
+- repair buffers (21), clock buffers (nine `buf_4`) and dummy clock loads (seven).
 
 ## Failures met
 
@@ -101,3 +103,9 @@ resizes cells, and the power bench simulates none of these:
   synthesis, because the flow does not keep `1_1_yosys_canonicalize.rtlil` when it is given a
   netlist, so every later target looks out of date. Fix: `flow/run.sh` asks for `finish` and
   `drc` in one make call.
+- **Setup miss after adding `hold`.** The two `hold` registers changed how Yosys mapped the rest
+  of the logic, and the stock flow missed setup by 0.0002 ns at slow, on the same half-period
+  path from `captured` into `dacp`. A setup margin of 0.05 ns in the repair
+  (`SETUP_SLACK_MARGIN`) gave -0.052 ns and was dropped. Fix, in `rtl/sequencer.sv`: the first
+  layer of the sorting network comes before the capture register, which gives 0.149 ns
+  (`doc/notes/logic.md`). Hold slack was 0.073 ns in both failed runs and is 0.062 ns now.

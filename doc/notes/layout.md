@@ -46,7 +46,7 @@ places it over the resistors, so Magic copies it into the output unchanged.
 ## Simulated netlist
 
 Magic writes every finger of a drawn transistor as a device of its own, so the extracted `ota`
-has 565 PSP instances where the schematic has about 70. The stage's configurations
+has 566 PSP instances where the schematic has about 70. The stage's configurations
 (`signoff/mdac.toml`, `signoff/crossed.toml` and the studies) simulate instead the netlist of
 `make merged`: `signoff extract` writes Magic's netlist of each cell into `build/extracted/`,
 and `tools/merge_fingers.tcl` joins the fingers that share all four nets and their size into one
@@ -54,7 +54,7 @@ instance with `m`, carrying the mean of their diffusion areas and perimeters. Ev
 kept. The kit's models scale the mismatch of such an instance with its whole area, as for the
 fingers apart. `signoff/core.toml` still judges Magic's netlist as extracted.
 
-The `ota` goes from 565 instances to 95. On the `cm_step` deck at tt the joined netlist gave the
+The `ota` goes from 566 instances to 96. On the `cm_step` deck at tt the joined netlist gave the
 same figures as the finger-by-finger one within 0.005 % of the kick (ring in reset 1.0035
 against 1.0035 %, in the hold 2.679 against 2.683 %) in 38 % of the CPU time. Joining the
 fingers into one device with `ng` instead moved the ring in the hold to 2.10 %, so the tool
@@ -65,7 +65,7 @@ uses `m`.
 The cell holds all 85 devices of `spice/ota.spice` in 19 rows of fingers centred on one
 vertical axis. The compensation pair sits above the rows on either side of the axis, and the
 decoupling capacitors stand in a column on the right with the four level-shift resistors above
-them. The cell is 117.5 um by 251.5 um (29,500 um2). `layout/ota.tcl` keeps the finger width,
+them. The cell is 117.5 um by 254.2 um (29,856 um2). `layout/ota.tcl` keeps the finger width,
 length and count of every device in one table at its top, so a re-size is an edit of that table
 and a rerun. The script stops if a finger of the table is not drawn, and it prints the row
 heights and the centroid of every matched pair to `build/layout/ota.log`.
@@ -95,20 +95,24 @@ heights and the centroid of every matched pair to `build/layout/ota.log`.
   within a few rows of the NMOS and PMOS boundary, which keeps the first-stage outputs short.
 - Each contact carries a Metal2 stripe down to a Metal3 track of its net that runs along the
   row, mostly over the diffusion. Each gate has a pad and a Metal2 stub up to a gate track
-  above the row. One Metal4 spine a net crosses the rows in a band about the axis, and vss and
-  vdd run on 2 um spines at both edges. Substrate and well ties are strips under each row.
+  above the row. Most nets have one Metal4 spine in a band about the axis, the tail on the
+  axis itself. The switching nets (rst, rstb, lowrate, lowrateb, nhigh) have two each, mirrored
+  about the axis beyond the input pair. vss and vdd run on 2 um spines at both edges.
+  Substrate and well ties are strips under each row.
 - XCcp and XCcn are one 25.8 um cmim each. Their bottom plates sit on the vop and von spines,
   and their top plates leave in TopMetal1 to a Metal5 landing on the mp and mn spines.
 - Each decoupling capacitor is one cmim device as in the schematic, XCvcm a single 45 um
   square. The generator's dialog limits w and l to 30 um, but its draw procedure takes 45 um
   and the deck allows 5625 um2 a device (MIM.g). Metal5 feeders join the plates to the spines.
 - The resistors are straight rppd bars drawn with `bar 0`, each starting above the top of the
-  one before, so that no feeder passes over a resistor body.
+  one before, so that no feeder passes over a resistor body. XR5 is the top bar, so that the
+  highest feeder ends at the vdd spine and stays clear of the compensation plates.
 
 | Port | Layer | Where |
 |---|---|---|
 | `vdd`, `vss` | Metal4 | supply spines on the left edge |
-| `vop`, `von`, `xp`, `xn`, `vref1`, `nsink`, `cm1`, `ibias`, `lowrate`, `rst` | Metal4 | own spine |
+| `vop`, `von`, `xp`, `xn`, `vref1`, `nsink`, `cm1`, `ibias` | Metal4 | own spine |
+| `lowrate`, `rst` | Metal4 | left one of their two spines |
 | `vcmin` | Metal5 | feeder of XCvcm at its spine |
 | `vgp`, `vgn`, `cm2` | Metal3 | gate tracks of `input_pair` and `second_control` |
 
@@ -123,10 +127,10 @@ heights and the centroid of every matched pair to `build/layout/ota.log`.
   centroids end 0.038 um either side of the axis.
 - The cascodes and loads take two rows, each row symmetric on its own, so both devices of a pair
   also have their centroid at the same height.
-- Replica fingers stand among the fingers they copy: XMT0 on the axis of the tail, XM3r, XMN7c
-  and XMN11c among XM3 and XM4, XM5r, XM7rc and XM7dc among XM5 and XM6, XM9r and XM9z among XM9
-  and XM10, XM9cr, XM9cx and XM9zc among XM9c and XM10c, XM7r and XM7d among the loads, XM11r
-  among XM11 and XM12, and XMzr between XMzp and XMzn.
+- Replica fingers stand among the fingers they copy: XMT0 on the axis of the tail, XM3r,
+  XMN7c and XMN11c among XM3 and XM4, XM5r, XM7rc and XM7dc among XM5 and XM6, XM9r and XM9z
+  among XM9 and XM10, XM9cr, XM9cx and XM9zc among XM9c and XM10c, XM7r and XM7d among the
+  loads, XM11r among XM11 and XM12, and XMzr between XMzp and XMzn.
 - Each end of a matched row has a dummy finger whose gate and contacts are on the diffusion net
   at that end. LVS drops them as shorted dummies, and they stay in the extracted netlist.
 
@@ -153,40 +157,66 @@ within 0.6 fF:
 
 | Pair | Left half | Right half |
 |---|---|---|
-| xp, xn | 145.5 fF | 145.4 fF |
-| dp, dn | 102.2 fF | 102.5 fF |
-| sp, sn | 112.7 fF | 112.8 fF |
-| vop9, von9 | 59.2 fF | 59.0 fF |
-| vop, von | 109.1 fF | 109.7 fF |
-| mp, mn | 73.9 fF | 74.3 fF |
-| vgp, vgn | 21.7 fF | 21.7 fF |
+| xp, xn | 146.4 fF | 146.3 fF |
+| dp, dn | 101.3 fF | 101.5 fF |
+| sp, sn | 112.2 fF | 112.4 fF |
+| vop9, von9 | 60.1 fF | 60.0 fF |
+| vop, von | 109.3 fF | 109.9 fF |
+| mp, mn | 74.6 fF | 75.0 fF |
+| vgp, vgn | 21.6 fF | 21.6 fF |
+
+Both halves also see the same other nets. The switching nets have two spines each, mirrored
+about the axis at a 1.2 um pitch and starting 1.2 um beyond the ends of the input gate tracks,
+with a vss shield between rstb and the rate controls. Every differential row is mirrored with
+its halves exchanged, so the two spines of a net couple equally onto both halves of every
+pair, and none of these spines crosses the input pair. The tail follows the common mode of the
+inputs, so its spine runs on the axis. In a row whose gates move (a pair half or a switching
+net), the two tracks of a pair lie both over the gates or both beyond their ends. For this the
+input pair has its tail track and one more guard above dp and dn, and `second_stage` and
+`nreset` have one more guard each.
+
+Magic's extraction gives these differences in aF, the coupling onto the first half minus that
+onto the second (`tools/coupling.tcl` reads the same):
+
+| Net | vgp, vgn | xp, xn | mp, mn | vop, von |
+|---|---|---|---|---|
+| rst | 0.0 | +3.8 | -3.3 | -2.4 |
+| rstb | 0.0 | +4.5 | +1.4 | +0.6 |
+| lowrate | 0.0 | -1.3 | -1.1 | -2.1 |
+| lowrateb | 0.0 | -0.7 | 0.0 | -0.1 |
+| nhigh | 0.0 | -1.7 | 0.0 | -1.8 |
+
+Onto dp and dn, sp and sn, and vop9 and von9 no switching net differs by more than 4.2 aF.
+Over all nets, the largest difference onto vgp and vgn is 28.9 aF from vss, and then 25.3 aF
+from vpsh, whose spine crosses the input pair on one side, as those of the other bias nets
+do. Each switching net carries 84 to 109 fF of wiring, against 60 to 94 fF with one spine.
 
 ### Results
 
-The cell was checked with `signoff run build/h2/core.toml --only drc,lvs,pex --out
-build/h2_core -j 2` on a copy of `signoff/core.toml` that lists only `ota` and takes its
-schematic from a copy of `spice/ota.spice` without the wire-load lines. DRC is clean, LVS
-matches, and the extraction holds 2612 fF of wiring. The layout follows `spice/ota.spice` as it
-stood for that run, with XMzp and XMzn at seven fingers.
+The cell was checked with `signoff run signoff/core.toml --only drc,lvs -j 3`. DRC is clean and
+LVS matches for all three cells. The netlist of `make merged` holds 2702 fF of wiring, against
+2612 fF before the present routing.
 
 The row `ota_a0` runs `bench/ota_gain.sp`: `amp` in the hold-phase network at 20 MS/s, with the
-extracted `ota` and, in that copy, the schematics of `cmfb1` and `cmfb2`. The limit is the
-static budget of 81.7 dB.
+extracted `ota`, `cmfb1` and `cmfb2` (`signoff sim signoff/core.toml ota_gain -j 3`). The
+schematic rows come from the same decks in ngspice with `spice/ota.spice` in place of the
+extracted `ota`. The limit is the static budget of 81.7 dB.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| A0, layout | 82.97 dB | 83.89 dB | 77.98 dB | 85.55 dB | 71.98 dB |
-| A0, schematic | 82.97 dB | 83.89 dB | 77.98 dB | 85.55 dB | 71.98 dB |
-| UGF, layout | 491 MHz | 468 MHz | 379 MHz | 589 MHz | 417 MHz |
-| UGF, schematic | 605 MHz | 574 MHz | 464 MHz | 724 MHz | 498 MHz |
+| A0, layout | 83.54 dB | 84.26 dB | 78.55 dB | 86.18 dB | 72.15 dB |
+| UGF, layout | 501 MHz | 475 MHz | 388 MHz | 601 MHz | 422 MHz |
 | tail | 0.155 V | 0.152 V | 0.156 V | 0.154 V | 0.151 V |
-| xp minus vref1 | 1.80 mV | -7.65 mV | -0.22 mV | 3.63 mV | 3.64 mV |
+| xp minus vref1 | 1.64 mV | -7.78 mV | -0.41 mV | 3.49 mV | 3.44 mV |
 
-The row misses at ss_hot and ff_hot, as the schematic does. The layout leaves A0 and the
-operating point as they were and lowers the unity-gain frequency by about 19 %.
+The row misses at ss_hot and ff_hot, as the schematic does. With XR8 at 10.9 um and the present
+routing, A0 read 82.97, 83.89, 77.98, 85.56 and 71.99 dB, the figures of the layout before, so
+the longer bar raises A0 by 0.4 to 0.6 dB at every corner. The smallest margin over Vdsat in the
+second stage, which the bench prints, is 10 mV at ff_hot and 35 to 65 mV at the other corners.
 
 A copy of the hold-phase `loops` deck of commit b2df2cc also ran at lowrate 0 with the
-extracted `ota`:
+extracted `ota` of the layout before the present routing. It has not been rerun since; the
+`loops` rows of the README come from the CI run on the present layout.
 
 | Margin | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -234,18 +264,39 @@ ff_hot, so the first-stage outputs are the node to watch.
   now lie under no wire, but the transient still stops at ff_cold and ff_hot on the final
   version (and did at ss_cold on the one before), and it runs once the 16 elements on those
   four nodes are deleted from the netlist.
+- **Switching nets over one half of the input pair.** rst coupled 54.4 aF onto vgp and 30.7 aF
+  onto vgn, and rstb, lowrate, lowrateb and nhigh 14 to 18 aF more onto vgn. Each had one spine
+  in the band, which crosses the input pair over the gate stubs and pads of one half only (rst
+  at +11.4 um over XM1, the others left of the axis over XM2). Each switching net now has two
+  spines, mirrored about the axis and beyond the input gate tracks, and the differences are
+  below 0.1 aF.
+- **Pair tracks across the gate ends.** A track over the gate poly couples to it more than one
+  beyond the poly ends. With the 1.5 um input fingers, the dp track lay over the gate ends and
+  dn beyond them, and vgn coupled onto dp 77 aF more than vgp onto dn. In `nreset` the mp track
+  lay over the ends of the 4 um XMcn gates and mn beyond, which gave rst 46 aF more onto mp
+  once its spines were mirrored. In rows whose gates move, a pair that would straddle the gate
+  ends now moves down behind one more guard. The three rows that this moved grew by 2.7 um in
+  all.
+- **Resistor feeder under a compensation plate.** With XR8 at 16 um, a length that was tried and
+  not kept, the resistor column grew by 5 um, and the upper feeder of XR3, then the top bar, met
+  the Metal5 of the von plate. XR5 is now the top bar, and its upper feeder ends at the vdd spine
+  right of the rows.
 
 ### Open items
 
-- `ota_a0` misses at ss_hot (78.0 dB) and ff_hot (72.0 dB), as on the schematic.
-- The extraction puts 145 fF of wiring on each of xp and xn. With all three cells extracted,
-  `stage20` at tt reads 0.045 %FS against 0.025 on the schematic, and about half of that is a
-  differential offset of 0.2 mV at the output that the schematic does not have, so the two
-  halves of the first stage are not yet as equal in the layout as the pair centroids are.
+- `ota_a0` misses at ss_hot (78.9 dB) and ff_hot (71.9 dB), as on the schematic.
+- The extraction puts 146 fF of wiring on each of xp and xn.
+- A cascode finger for the nulling sink XMNz (XMNzc, among the XM3 and XM4 fingers) was drawn and
+  taken out again. vzp sits near 0.1 V, so XMNzc had 9 to 16 mV across it and XMNz 90 to 106 mV
+  against a Vdsat of 131 to 193 mV, where XMNz alone has 102 to 121 mV, and the hold noise at
+  ff_hot rose by 10 uV (design review RV5).
+- The bias nets still have one spine each, and those that cross a pair's rows on one side
+  couple up to 1.1 fF more onto one half (vcsh onto dn, vpsh onto sn, vrefz onto vop9, vpl2 and
+  k7 onto xp or xn). They are static, so they leave no charge at the phase edges.
 - Transients of `loops` on the extracted core stopped with "timestep too small" at vrefp. The
   cause was the pins' decoupling drawn as cap_cmim in the bench fixture, not the extraction's
   floating resistor-body nodes (see `doc/notes/stage.md`).
-- The widest row is 56 um with its ties, in a cell 117.5 um wide, so the capacitor column and
+- The widest row is 56 um with its ties, in a cell 117.8 um wide, so the capacitor column and
   the space beside the narrower rows take much of the area. No wire resistance is extracted,
   and no row samples mismatch.
 

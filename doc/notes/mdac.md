@@ -4,6 +4,8 @@
 
 Each side has eight 125 fF cap_cmim halves for Cs and two more for Cf, all with the top plate (PLUS) on the summing node `vgp` or `vgn`. Every half has its own bootstrapped NMOS input switch (4 um / 0.13 um) and its own reference pair, a PMOS to `vrefp` (10 um) and an NMOS to `vrefn` (8 um), each behind its own inverter driver in `mdac_refsw`. One `bootstrap` cell per side drives the gates of that side's eight input switches. The top plates go to `vcmin` through PMOS switches (24 um / 0.13 um) whose n-wells sit on `vcmin`, so the switch has no body effect. The output reset is a transmission gate of 32 um (NMOS) and 64 um (PMOS) devices at L = 1 um.
 
+Each half also has a hold switch to the zero level, a PMOS to `vrefp` on the even halves and an NMOS to `vrefn` on the odd ones (6 um / 0.13 um), closed while `hold` is high: in reset and in the first half of each slot between `p1` and `p2`. So no bottom plate floats for more than half a slot, and the top plates keep their common mode when the input switches open.
+
 The p side connects half K to `vrefp` while `dacpK` is high and to `vrefn` while `dacnK` is high. The n side is the mirror image. The residue is `vop - von = 4 (vinp - vinn) - D vr` with D the number of p-side halves on `vrefp` less 4, so the amplifier must take `vgp` as the input whose inverted output is `vop`.
 
 ### bootstrap ports
@@ -20,6 +22,7 @@ The boost capacitor is 600 fF. The gate net is pulled down through an NMOS casco
 ### Phase drivers
 
 - Top-plate gate `tpg`: three inverters from `p1e`. `tpoff` is two more inverters on the gate net, so it rises only once the switches are open.
+- `holdp` and `holdn`: `hold` through two long-channel inverters (L = 0.5 um) into a NAND with `hold` itself, and one more inverter for the NMOS gates. The NAND closes the switches only 0.23 to 0.37 ns after the input switches have opened (the rising edge of `hold` comes with the `p1` or `p2` fall) and opens them at once. With the plain three-inverter chain of the first version they closed 100 to 200 ps before the bootstrapped gates had fallen, and at ff_hot a hold NMOS passed charge from the input into `vrefn`.
 - `rst`: three inverters from `p2`, and `rstb` one more. The reference switches are one (PMOS) or two (NMOS) inverters behind the DAC drive, so the output short opens after the reference switches close and closes after they open.
 
 ## Results

@@ -59,19 +59,22 @@ Every transient bench starts from the reset state: `p1e` high, the top plates on
 outputs, first-stage outputs and Miller nodes shorted, and no `.nodeset`. A `dac_bridge` gives
 0 V at the operating point whatever its `out_undef`, so `bench/sequencer_rtl.inc` holds p1e,
 p2e_b and mode at their reset levels from a bench source (`reset_state`) until half the reset
-time has passed, by which time the logic drives the same levels itself. The stage benches print
+time has passed, by which time the logic drives the same levels itself. `hold` is held high the
+same way. The stage benches print
 the operating point: the top plates equal `vcmin` and the outputs sit at 0.59 to 0.61 V at every
 corner, and the "second DC solution in reset" of the first cut is gone with the undefined start.
 
-In the reset state the bottom plates float: p1, p2 and every DAC drive are low. At the hot
-corners they leak to about 1 V (0.97 V at ss_hot, 1.02 V at ff_hot), and the first sampling phase
-pulls them to the input, which kicks the top plates and `vcmin` by up to 0.17 V. `vcmin` is
-restored only by its replica leg (10 uA, 2.5 uA at 5 MS/s, against about 5.5 pF), and the output
-common mode swings to a rail and back: 0.09 to 0.97 V over 150 ns at ss_hot, 20 MS/s, and from
-rail to rail for about 400 ns at ff_hot, 5 MS/s. The first two conversions after reset are
-therefore warm-up conversions in `stage20`, `stage5` and `amp_step` (role 3, printed, not judged),
-as `ready` stays low for 64 frames anyway. At the cold corners and tt the first conversion is
-within 0.01 %FS. Holding the bottom plates in reset is left for the next version.
+In the reset state, and in the first half of each slot between `p1` and `p2`, the sequencer's
+`hold` puts the bottom plates on the zero level (even halves on `vrefp`, odd halves on `vrefn`).
+Before it, the bottom plates floated there. At the hot corners they leaked to about 1 V during
+reset, the first sampling phase kicked the top plates and `vcmin` by up to 0.17 V and the first
+conversion missed by 9.9 %FS at ff_hot, and in each gap the input switches' charge pulled the
+top-plate common mode down by 90 mV, which the output common mode carried into the read. With the
+hold, the first conversion after reset is as good as any later one at every corner, so the stage
+benches judge every conversion from the first (`amp_step` still prints its first two, because the
+model takes its steps from the last two). The hold switches close about 0.3 ns after the input
+and reference switches have opened and open half a slot before `p1` or `p2` rises, so they never
+pass current from the input or between the references.
 
 ## Failures met in the reset and read-out
 
