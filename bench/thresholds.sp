@@ -102,7 +102,10 @@ while step < 6
   alterparam b4 = $&g4
   alterparam b5 = $&g5
   reset
-  tran 100p 350n 0 2n
+  * A largest step of 2 ns stopped one mismatch sample at tt with a timestep too small at vrefp,
+  * on a strobe edge, once the hold switches were on the bottom plates. 1 ns runs it, for about
+  * a tenth more time.
+  tran 100p 350n 0 1n
   let half = v(vdd)[0] / 2
   let k = 0
   foreach out c0 c1 c2 c3 c4 c5

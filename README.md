@@ -26,16 +26,20 @@ the input pair, the cascodes and the second stage at their own current density, 
 its Vds over process and temperature. A differential-pair loop holds the first-stage common mode
 and a resistor-averaged loop holds the output common mode. Whenever `p2` is low, long-channel
 transmission gates short the outputs, the first-stage outputs and the first-stage side of the two
-Miller capacitors pairwise, so no differential charge survives into the next conversion.
+Miller capacitors pairwise, so no differential charge survives into the next conversion. In reset
+and in the first half of each slot between the phases, the sequencer's `hold` puts the bottom
+plates on the zero level, half on `vrefp` and half on `vrefn`, so no plate floats and the first
+conversion after reset is as good as any other.
 
 The amplifier core (`ota`, `cmfb1`, `cmfb2`) is drawn by one Magic Tcl script a cell from the
 kit's device generators, with a common-centroid input pair, each replica leg among the fingers it
-copies and the two Miller capacitors side by side. Every row of the stage simulates the extracted
-core.
+copies and the two Miller capacitors side by side. Every switching net runs on two spines mirrored
+about the axis, so it couples equally onto both halves of each pair. Every row of the stage
+simulates the extracted core.
 
 | Cell | Area | Extracted wiring |
 |---|---|---|
-| `ota` | 29,539 um2 | 2,612 fF |
+| `ota` | 29,856 um2 | 2,702 fF |
 | `cmfb1` | 379 um2 | 45 fF |
 | `cmfb2` | 1,370 um2 | 109 fF |
 

@@ -166,7 +166,7 @@ Miller capacitors are a matched pair.
 
 | Cell | Area | Extracted wiring |
 |---|---|---|
-| `ota` | 29,539 um2 | 2,612 fF |
+| `ota` | 29,856 um2 | 2,702 fF |
 | `cmfb1` | 379 um2 | 45 fF |
 | `cmfb2` | 1,370 um2 | 109 fF |
 
