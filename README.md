@@ -51,41 +51,49 @@ The ports, the timing of the phases and the two modes are given in `doc/datashee
 
 The datasheet, `doc/datasheet.md`, gives every row with its limit and its worst figure at each
 corner, the netlist it was simulated on, the model's parameters and the main curves. Its figures
-come from `.ci/run` on a clean clone of commit 80458ca on an otherwise idle machine (1562 s and
-166.2 CPU-minutes on 8 cores), named CI below. The same design has run up to 30 % faster or slower
-from one run to another, and this run was the slowest seen, so it holds CI's aim of 30 minutes and
-200 CPU-minutes with 13 % and 17 % to spare; the run of 35a7111, which changed only comments and
-documents, gave the same figures in 1226 s and 126.6 CPU-minutes (`doc/records/ci_time.md`). Every figure of the stage
-is simulated on the drawn amplifier core, from Magic's extraction with the parallel fingers joined
-(`make merged`).
+come from `.ci/run` on a clean clone of commit 57dee94 (1664 s and 186.6 CPU-minutes on 8 cores),
+named CI below. That holds CI's aim of 30 minutes and 200 CPU-minutes with 8 % and 7 % to spare,
+less than before, because `thresholds` now takes steps of at most 1 ns and the same design has run
+up to 30 % faster or slower from one run to another (`doc/records/ci_time.md`). Every figure of the
+stage is simulated on the drawn amplifier core, from Magic's extraction with the parallel fingers
+joined (`make merged`).
 
-Met at every corner (CI): `residue_5` (0.068 %FS at ff_hot), the three phase margins (60.0 deg
-at worst, cm2 at ss_hot and 5 MS/s), `startup` (1.94 us), `psrr` over 16 mismatch samples a
-corner (54.8 dB), `thresholds` over 16 samples (18.0 mV), power at tt (2.33 mW at 20 MS/s and
-1.04 mW at 5 MS/s, the logic included), the model's agreement with the transistors (0.0048 %FS
-at worst against 0.02), the model's SNDR (64.1 dB at worst, a stretch row), the logic testbench (0
-failures) and the sequencer's routed timing (setup slack 0.013 ns, hold 0.073 ns, no routing or
-DRC violation).
+Met at every corner (CI): `function` and `residue_20` (0.095 %FS at ff_hot, every conversion from
+the first after reset judged), `residue_5` (0.045 %FS at ff_hot), the three phase margins
+(59.4 deg at worst, cm2 at ss_hot and 5 MS/s), `startup` (1.92 us), `psrr` over 16 mismatch samples
+a corner (55.3 dB), `thresholds` over 16 samples (14.8 mV), power at tt (2.38 mW at 20 MS/s and
+1.06 mW at 5 MS/s, the logic included), the model's residue (0.084 %FS at ff_hot) and its
+agreement with the transistors (0.0116 %FS at worst against 0.02), the model's SNDR (64.0 dB at
+worst, a stretch row), the logic testbench (0 failures), the sequencer's routed timing (setup slack
+0.149 ns, hold 0.062 ns, no routing or DRC violation) and the coupling of every switching net of
+`ota` onto the two top plates (equal to 0.01 aF against the 2 aF of the design's own row).
 
 Missed, each in `signoff/pending` with its reason and attempts:
 
-- `function` and `residue_20` at ff_hot: 0.115 %FS, most of it the static error of A0 = 71.6 dB
-  (0.061 %FS at worst at the other corners). The model gives the same at ff_hot (`model_residue`
-  0.108 %FS).
-- `noise` at ff_hot: 558.6 uV against 550.
-- A0 of the extracted `ota` in `signoff/core.toml`: 78.0 dB at ss_hot and 72.0 dB at ff_hot
-  against the static budget's 81.7 dB.
+- `noise` at ff_hot: 561.9 uV against 550 (541.2 at ss_hot, 529.9 at tt).
+- The output common mode at the reads, rows of the design's own: up to 29.7 mV from vcm at
+  ff_hot (10 mV asked) and moving by up to 0.90 mV/ns (0.2 asked), `doc/attempts/cm_read.md`.
+- A0 of the extracted `ota` in `signoff/core.toml`: 78.5 dB at ss_hot and 72.1 dB at ff_hot
+  against the static budget's 81.7 dB, and the headroom row `ota_margin` (-35 mV at ff_hot, the
+  first-stage NMOS stack under `vref1`).
+- At ss_hot with fast passives (`signoff/crossed.toml`): the output common-mode margin is 45.7
+  and 43.5 degrees at 20 and 5 MS/s, and the common-mode return ratios start at 8.9 and 9.6 dB at
+  5 MS/s.
 
 The core (`signoff/core.toml`, CI) is DRC clean and LVS matched for its three cells. Of the
-planted faults, the cmfb1 finger swap is caught by LVS, the cascode shift by `ota_a0_typ`, the
-sequencer's early `p2` by `logic_bench`, and a starved second stage by `model_residue_typ` (the
-model's error at tt rises from 0.045 to 0.466 %FS).
+planted faults, the cmfb1 finger swap is caught by LVS, `rst` routed beside one input by
+`coupling_top_plates` (20.8 aF), the cascode shift by `ota_a0_typ`, the sequencer's early `p2` and
+its late `hold` by `logic_bench`, and a starved second stage by `model_residue_typ` (the model's
+error at tt rises from 0.023 to 0.472 %FS).
 
-Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`) the stage's error
-reaches 2.5 %FS, nearly all of it the amplifier's offset, and about that offset 0.134 %FS in the
-worst of three samples that miss 0.1 %FS. The crossed corners of passives against transistors are
-in `doc/records/crossed.md`. The stage benches run at reltol 1e-3, which moved no settling figure
-by more than 0.0003 %FS against 1e-4 (`make tolerance`, `doc/records/tolerance.md`).
+Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on the version
+before the switching nets were made symmetric and the bottom plates held) the stage's error
+reached 2.5 %FS, nearly all of it the amplifier's random offset, and about that offset 0.134 %FS in
+the worst of three samples that missed 0.1 %FS. It has not been rerun on this version. The crossed
+corners of passives against transistors are in `doc/records/crossed.md` and
+`signoff/crossed.toml`. The stage benches run at reltol 1e-3, which moved no settling figure by
+more than 0.0003 %FS against 1e-4 on the version before (`make tolerance`,
+`doc/records/tolerance.md`).
 
 The power bench simulates the gate netlist of `make gates`, and the flow places and routes that
 same netlist. `doc/notes/flow.md` lists the cells that the flow adds or resizes, which the power
@@ -122,7 +130,7 @@ bench does not simulate.
 | `bench/` | ngspice testbenches, one a bench of `signoff/mdac.toml` or `signoff/core.toml`, and their shared fixtures |
 | `signoff/` | the configurations that CI runs, the locked limits and the pending list |
 | `studies/` | configurations of the recorded studies that are too long for CI |
-| `tools/` | Tcl reductions of the waveforms, the gate-netlist converter, the finger merge of the extracted cells and the layout picture script |
+| `tools/` | Tcl reductions of the waveforms, of the extracted couplings and of the devices' margins, the gate-netlist converter, the finger merge of the extracted cells and the layout picture script |
 | `tests/` | tcltest cases of the reductions, the converter and the finger merge, the logic testbench, and the planted faults (`tests/faults/`) |
 | `doc/` | the datasheet, design review, design notes, records of the attempts at missed limits and of the studies, plots and layout pictures |
 
@@ -131,9 +139,12 @@ bench does not simulate.
 The project needs `signoff`, the sign-off command installed on the machine, and it is the
 project's sign-off. `signoff run signoff/mdac.toml` runs every bench of the stage at its corners
 and holds each figure to the specification's limits, which are locked in
-`signoff/mdac.limits.toml`, and to the design's own rows on the loops. `signoff run
-signoff/core.toml` checks the drawn cells (DRC in the kit's deck, LVS, extraction) and one row on
-each cell alone. Each configuration also plants its faults from `tests/faults/`. The last line of
+`signoff/mdac.limits.toml`, and to the design's own rows on the loops and the output common mode.
+`signoff run signoff/core.toml` checks the drawn cells (DRC in the kit's deck, LVS, extraction), a
+short bench on each cell alone, the headroom of every signal-path device of `ota` and the coupling
+of its switching nets onto both halves of each pair. `signoff run signoff/crossed.toml` holds the
+loops at crossings of passives against transistors. Each configuration also plants its faults from
+`tests/faults/`. The last line of
 each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, `signoff/pending`.
 

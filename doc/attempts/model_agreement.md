@@ -69,3 +69,13 @@ mode has come back from the reset state, and at ss_hot the transistor deck still
 conversions about 0.005 %FS from there. A faster restoring of vcmin (design review RV2) would take
 that part away from the stage itself.
 
+
+With the switching nets of `ota` routed symmetrically and the bottom plates held (CI run of
+57dee94) the row is still met, but the worst figure moved from 0.0038 to 0.0116 %FS at ff_hot. The
+model's parameters there hardly moved (A0 71.58 to 71.69 dB, beta 0.155, offset 0.23 to 0.002 mV),
+while the transistor stage's full-scale steps read +-0.0953 %FS instead of +0.114 and -0.064 %FS.
+Taken apart, that is an offset of 0.024 %FS gone and a symmetric part grown from 0.088 to
+0.095 %FS. `stage20` at ff_hot on the core before the rerouting, with the hold and the vcn2 shift
+at 10.9 um, still reads +0.1113 and -0.0638 %FS, and the rerouted core at 10.9 um reads
+0.0951 %FS, so the growth comes with the new routing and not with the hold or the shift. The A0 that the model takes from the `loops` deck does not see it,
+and the cause inside the routing has not been found yet.

@@ -12,6 +12,8 @@ CI has to finish within 30 minutes on 8 cores and 200 CPU-minutes in all, becaus
 | 4bbe74c | the model's reductions only, the same figures | 1956 s | 232.0 |
 | 80458ca | digital clock for the cosimulated logic, longer steps (below) | 1562 s | 166.2 |
 | 35a7111 | comments and documents only, the same figures to every digit | 1226 s | 126.6 |
+| 3a3148c | bottom-plate hold, symmetric switching nets, coupling and margin benches, two more faults; failed, one `thresholds` sample stopped | 1548 s | 173.4 |
+| 57dee94 | `thresholds` at steps of at most 1 ns | 1664 s | 186.6 |
 
 The same design ran 30 % slower in one run than in another: the `thresholds` bench, unchanged
 from 52367ce to 4bbe74c, took 38.5 CPU-minutes in the run of 52367ce and 52.2 in that of 4bbe74c.
@@ -20,6 +22,11 @@ where eight took 52.2 in the run of 4bbe74c), so its 1562 s and 166.2 CPU-minute
 the machine's slowest seen, with 13 % of the wall time and 17 % of the CPU time to spare. The
 run of 35a7111, on a faster machine (27.3 CPU-minutes for `thresholds`), took 1226 s and 126.6.
 
+The run of 57dee94 holds the aim with 8 % of the wall time and 7 % of the CPU time to spare.
+Its `thresholds` took 43.0 CPU-minutes, of which the 1 ns steps account for about a tenth (a
+sample at tt took 132 s at 1 ns against 121 s at 1.5 ns on its own), and its `stage20` 35.7, against 29.2
+in the run of 80458ca on the same number of conversions, so this machine ran slow as well.
+
 ## Time of each bench
 
 The sum of its runs' times in each run of `signoff/mdac.toml`, in minutes, from the times of each
@@ -27,22 +34,22 @@ run's deck and log files. Each ngspice runs on one thread, so a run's time is it
 no more runs than cores are active. That is not so while `power` runs, whose second ngspice is a
 ninth process beside eight runs, so the runs beside it (`agreement` most of all) read long.
 
-| Bench | 52367ce | c121b34 | 4bbe74c | 80458ca | 35a7111 |
-|---|---|---|---|---|---|
-| `thresholds` | 38.5 | 42.4 | 52.2 | 41.2 | 27.3 |
-| `stage20` | 30.4 | 33.9 | 36.6 | 29.2 | 20.1 |
-| `agreement` | 20.0 | 22.5 | 27.5 | 20.6 | 20.1 |
-| `psrr` | 17.5 | 18.1 | 22.8 | 16.2 | 10.3 |
-| `stage5` | 18.5 | 20.7 | 22.2 | 14.3 | 9.5 |
-| `loops` | 13.1 | 14.1 | 18.7 | 11.1 | 7.9 |
-| `power` | 7.5 | 8.1 | 9.9 | 9.3 | 8.6 |
-| `model` | 8.5 | 9.2 | 11.3 | 7.6 | 7.3 |
-| `cm_step` | 10.0 | 12.1 | 14.5 | 4.8 | 5.3 |
-| `flow` | 3.0 | 3.2 | 4.4 | 3.9 | 3.9 |
-| `startup` | 6.7 | 7.4 | 8.4 | 3.0 | 2.0 |
-| `noise` | 0.3 | 0.3 | 0.4 | 0.4 | 0.2 |
-| `logic` | 0.1 | 0.1 | 0.2 | 0.1 | 0.1 |
-| sum | 174.1 | 191.9 | 229.1 | 161.9 | 122.7 |
+| Bench | 52367ce | c121b34 | 4bbe74c | 80458ca | 35a7111 | 57dee94 |
+|---|---|---|---|---|---|---|
+| `thresholds` | 38.5 | 42.4 | 52.2 | 41.2 | 27.3 | 43.0 |
+| `stage20` | 30.4 | 33.9 | 36.6 | 29.2 | 20.1 | 35.7 |
+| `agreement` | 20.0 | 22.5 | 27.5 | 20.6 | 20.1 | 26.3 |
+| `psrr` | 17.5 | 18.1 | 22.8 | 16.2 | 10.3 | 18.9 |
+| `stage5` | 18.5 | 20.7 | 22.2 | 14.3 | 9.5 | 16.0 |
+| `loops` | 13.1 | 14.1 | 18.7 | 11.1 | 7.9 | 12.2 |
+| `power` | 7.5 | 8.1 | 9.9 | 9.3 | 8.6 | 9.1 |
+| `model` | 8.5 | 9.2 | 11.3 | 7.6 | 7.3 | 7.5 |
+| `cm_step` | 10.0 | 12.1 | 14.5 | 4.8 | 5.3 | 5.7 |
+| `flow` | 3.0 | 3.2 | 4.4 | 3.9 | 3.9 | 4.2 |
+| `startup` | 6.7 | 7.4 | 8.4 | 3.0 | 2.0 | 3.0 |
+| `noise` | 0.3 | 0.3 | 0.4 | 0.4 | 0.2 | 0.4 |
+| `logic` | 0.1 | 0.1 | 0.2 | 0.1 | 0.1 | 0.2 |
+| sum | 174.1 | 191.9 | 229.1 | 161.9 | 122.7 | 182.2 |
 
 `power` is its main ngspice only; the second one, which runs the 5 MS/s logic, is in the CPU
 total of `.ci/run` and not here.
