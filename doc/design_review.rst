@@ -292,7 +292,7 @@ The landed stage, with the amplifier core drawn and extracted, was read and simu
 reviewer who got the specification, the plan and the project. Its decks stay outside the
 repository. The table gives what was done about each finding and the project's run that covers it
 now. The figures are from ``signoff sim`` on this version (extracted core, joined fingers), and the
-clean-clone CI run named in the README repeats them.
+clean-clone CI run of 57dee94 repeats those of the rows.
 
 .. list-table::
    :header-rows: 1

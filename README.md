@@ -86,14 +86,13 @@ planted faults, the cmfb1 finger swap is caught by LVS, `rst` routed beside one 
 its late `hold` by `logic_bench`, and a starved second stage by `model_residue_typ` (the model's
 error at tt rises from 0.023 to 0.472 %FS).
 
-Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on the version
-before the switching nets were made symmetric and the bottom plates held) the stage's error
-reached 2.5 %FS, nearly all of it the amplifier's random offset, and about that offset 0.134 %FS in
-the worst of three samples that missed 0.1 %FS. It has not been rerun on this version. The crossed
-corners of passives against transistors are in `doc/records/crossed.md` and
-`signoff/crossed.toml`. The stage benches run at reltol 1e-3, which moved no settling figure by
-more than 0.0003 %FS against 1e-4 on the version before (`make tolerance`,
-`doc/records/tolerance.md`).
+Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on this version)
+the stage's error reaches 2.8 %FS, nearly all of it the amplifier's random offset, and about that
+offset 0.132 %FS in the worst of two samples that miss 0.1 %FS. The output common mode at the reads
+reaches 63 mV from vcm there. The crossed corners of passives against transistors are in
+`doc/records/crossed.md` and `signoff/crossed.toml`. The stage benches run at reltol 1e-3, which
+moved no settling figure by more than 0.0003 %FS against 1e-4 on the version before
+(`make tolerance`, `doc/records/tolerance.md`).
 
 The power bench simulates the gate netlist of `make gates`, and the flow places and routes that
 same netlist. `doc/notes/flow.md` lists the cells that the flow adds or resizes, which the power

@@ -194,9 +194,9 @@ Miller capacitors are a matched pair.
 - The output common mode at the reads is up to 29.7 mV from 0.6 V at ff_hot and 19.8 mV at
   ss_cold at 5 MS/s, and still moves by up to 0.9 mV/ns, so the next stage samples a common mode
   that depends on the corner.
-- Over 16 mismatch samples at tt, on the version before this one, the amplifier's offset moved
-  the residue by up to 2.5 %FS, and about that offset the error reached 0.134 %FS in the worst
-  sample (`records/mismatch.md`).
+- Over 16 mismatch samples at tt the amplifier's offset moves the residue by up to 2.8 %FS, and
+  about that offset the error reaches 0.132 %FS in the worst sample. The output common mode at the
+  reads reaches 63 mV from 0.6 V there (`records/mismatch.md`).
 - The input common mode must stay within 25 mV of 0.6 V. At 50 mV away the output common mode
   collapses at ff_hot (design review RV1).
 - At ss_hot with fast passives the output common-mode loop keeps 43.5 degrees of margin at 5 MS/s

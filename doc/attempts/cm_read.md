@@ -10,7 +10,12 @@ full-scale steps. Figures are the worst over a run, magnitude of the distance an
 | 0 | Drawn core before this round, bottom plates floating in the gaps and in reset (`amp_step`, 20 MS/s) | ff_hot 35.4 mV, 0.75 mV/ns; ss_hot 15.4 mV, 2.30 mV/ns; tt 3.1 mV, 1.47 mV/ns | not run |
 | 1 | Bottom plates held on the zero level in reset and in the first half of each gap (`hold`), same core | ff_hot 20.3 mV, 0.46 mV/ns; ss_hot 17.9 mV, 0.73 mV/ns; tt 13.9 mV, 0.43 mV/ns | ff_hot 28.1 mV, 0.22 mV/ns; ss_cold 18.9 mV, 0.06 mV/ns; tt 4.2 mV, 0.12 mV/ns |
 | 2 | As 1, plus a dummy PMOS on vcmin that takes back the top-plate switches' charge | ff_hot 24.8 mV, 0.28 mV/ns; ss_hot 14.5 mV, 0.83 mV/ns; tt 10.6 mV, 0.54 mV/ns; ss_cold 8.4 mV, 0.67 mV/ns; ff_cold 5.6 mV, 0.41 mV/ns | not run |
-| 3 | As 1 on the redrawn core (switching nets symmetric, vcn2 shift at 13 um) with the hold switches of the review (6 um, delayed closing) | see the CI run in the README | see the CI run in the README |
+| 3 | As 1 on the redrawn core (switching nets symmetric, vcn2 shift at 13 um) with the hold switches of the review (6 um, delayed closing), the version kept | ff_hot 29.7 mV, 0.86 mV/ns; ss_hot 11.9 mV, 0.90 mV/ns; ss_cold 11.1 mV, 0.49 mV/ns; tt 7.6 mV, 0.28 mV/ns; ff_cold 5.4 mV, 0.57 mV/ns | ff_hot 21.9 mV, 0.30 mV/ns; ss_cold 19.8 mV, 0.13 mV/ns; tt 1.8 mV, 0.20 mV/ns |
+| 4 | As 3, cmfb2's feedforward capacitors from 96 to 216 fF for a faster output loop (`amp_step`, 20 MS/s, against 3 in the same deck) | ff_hot 19.9 against 25.2 mV, 0.02 against 0.09 mV/ns; ss_hot 12.1 against 11.9 mV, 0.86 against 0.88 mV/ns; tt 8.2 against 7.9 mV | not run |
+
+Attempt 3 is the CI run of 57dee94. Attempt 4 was not kept: the faster loop helps only at ff_hot,
+leaves ss_hot as it was, and the same capacitors cost pm_dm 2 degrees at ff_hot in an earlier
+round (`doc/attempts/pm_cm2.md`, attempt 7).
 
 Attempt 2 was not kept. The dummy held vcmin still through the p1e edges, but the tail replica
 takes its gate from vcmin, while the sampled top plates sit 12 to 18 mV above it in the hold
