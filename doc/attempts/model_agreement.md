@@ -77,8 +77,9 @@ while the transistor stage's full-scale steps read +-0.0953 %FS instead of +0.11
 Taken apart, that is an offset of 0.024 %FS gone and a symmetric part grown from 0.088 to
 0.095 %FS. `stage20` at ff_hot on the core before the rerouting, with the hold and the vcn2 shift
 at 10.9 um, still reads +0.1113 and -0.0638 %FS, and the rerouted core at 10.9 um reads
-0.0951 %FS, so the growth comes with the new routing and not with the hold or the shift. The A0 that the model takes from the `loops` deck does not see it,
-and the cause inside the routing has not been found yet. The two merged netlists hold the same
+0.0951 %FS, so the growth comes with the new routing and not with the hold or the shift. The A0
+that the model takes from the `loops` deck does not see it, and the cause inside the routing has
+not been found yet. The two merged netlists hold the same
 devices, so only the wiring differs. Its largest changes are on nets that do not carry the signal
 in the hold: rst gives 19.6 fF less to vcsh2 (the vcn2 shift node), the tail has 12 fF less in all
 (5 fF less to each of dn and dp), and the mode nets moved by up to 34 fF between them. Which of
