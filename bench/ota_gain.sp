@@ -59,7 +59,6 @@ Xamp vdd 0 gp gn vop von vcm vcmin ibias lowrate rst amp
 
 .control
 op
-
 let ota_tail_v = v(xamp.xcore.xota.tail)
 let ota_xp_vref1_mv = 1000 * (v(xamp.xcore.xp) - v(xamp.xcore.vref1))
 let ota_xn_vref1_mv = 1000 * (v(xamp.xcore.xn) - v(xamp.xcore.vref1))

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval coupling {
     variable scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18}
 }
@@ -21,41 +23,6 @@ proc coupling::farads {text} {
     return $value
 }
 
-# READING
-# The file's statements, each as {line_number words}: comments (* lines, and ngspice's inline
-# comments from a $ or ; after a blank) and blank lines dropped, continuation lines (+) joined
-# to the statement they continue, words in lower case.
-proc coupling::statements {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "netlist $path is missing or unreadable"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set found {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        regsub {\s[$;].*$} $line {} line
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        if {[string index [lindex $words 0] 0] eq "+"} {
-            if {![llength $found]} {
-                error "$path, line $number: a continuation line with nothing to continue"
-            }
-            set first [string range [lindex $words 0] 1 end]
-            set more [expr {$first eq "" ? [lrange $words 1 end] : [list $first {*}[lrange $words 1 end]]}]
-            lset found end 1 [concat [lindex $found end 1] $more]
-            continue
-        }
-        lappend found [list $number $words]
-    }
-    return $found
-}
-
 # The cell's block, .subckt line to .ends, as a dict: nets (every net on any of its lines, each
 # to 1) and links (net to a dict of the nets it couples to, each to the sum in farads, both ways).
 proc coupling::read_cell {path cell} {
@@ -63,7 +30,7 @@ proc coupling::read_cell {path cell} {
     set seen 0
     set nets [dict create]
     set links [dict create]
-    foreach statement [statements $path] {
+    foreach statement [netlist::statements $path] {
         lassign $statement number words
         set head [lindex $words 0]
         if {$head eq ".subckt"} {

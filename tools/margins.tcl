@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval margins {
     # Signal-path devices of ota, and the nulling replica's sink, which is printed but judged
     # apart: name, stage, gate net, then the drain and source nets in either order, since an
@@ -69,20 +71,13 @@ proc margins::read_points {path} {
 # NETLIST
 # Every MOS instance of the cell: lower-case name, drain, gate, source and model
 proc margins::read_instances {path cell} {
-    if {![file readable $path]} {
-        error "netlist $path is missing or unreadable"
-    }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-
+    set cell [string tolower $cell]
     set instances {}
     set inside 0
     set found 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
+    foreach statement [netlist::statements $path] {
+        set words [lindex $statement 1]
+        set first [lindex $words 0]
         if {$first eq ".subckt"} {
             set inside [expr {[lindex $words 1] eq $cell}]
             incr found $inside
@@ -137,7 +132,6 @@ proc margins::device_margins {points instances prefix} {
 proc margins::main {points_path netlist_path cell prefix} {
     set margins [device_margins [read_points $points_path] [read_instances $netlist_path $cell] $prefix]
     set lowest [dict create first "" second ""]
-    set overall ""
     foreach entry $margins {
         lassign $entry name stage margin vds vdss
         puts [format "margin of %-5s %7.1f mV (Vds %.3f V, Vdsat %.3f V)" $name [expr {$margin * 1e3}] $vds $vdss]
@@ -147,10 +141,8 @@ proc margins::main {points_path netlist_path cell prefix} {
         if {[dict get $lowest $stage] eq "" || $margin < [lindex [dict get $lowest $stage] 0]} {
             dict set lowest $stage [list $margin $name]
         }
-        if {$overall eq "" || $margin < [lindex $overall 0]} {
-            set overall [list $margin $name]
-        }
     }
+    set overall [lindex [lsort -real -index 0 [dict values $lowest]] 0]
     puts "smallest margin: [lindex $overall 1]"
     puts [format "margin_first_mv = %.2f" [expr {[lindex [dict get $lowest first] 0] * 1e3}]]
     puts [format "margin_second_mv = %.2f" [expr {[lindex [dict get $lowest second] 0] * 1e3}]]

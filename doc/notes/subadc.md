@@ -91,3 +91,4 @@ The bench costs more than before. Each frame has two events (the fire, and the s
 - **Bench, first conversion.** The first conversion after the operating point read comparator 0 on the wrong side of its trip point, and in five of nine runs its error then ended at +0.1 mV, the first step above ideal. Cause: the tails start the first fire from 0.79 V, against 0.61 to 0.63 V after a reset 45 ns earlier, so the kick differs. Fix: the first frame of each pass converts without being judged.
 - **Bench, short frames.** With 20 ns frames the ±187.5 mV thresholds moved by up to 5 mV against 40 ns frames. Cause: 15 ns between the reset kick and the next fire, and an average kick current into the ladder 2.5 times that of 20 MS/s. Fix: 50 ns frames, as at 20 MS/s.
 - **Bench, timestep too small.** A version that ran all 54 conversions in one transient, pausing at each frame's start to set the input with `alter`, stopped in 5 of 44 mismatch samples at tt with a timestep too small, at the start of a strobe edge (trouble with node `vrefp`). It happened only once `rshunt=1e12` was among the project's options, and moving the edges or `rshunt=1e15` each cured some samples and not others. Fix: one transient a pass again, with the guesses set by `alterparam` and `reset`. The 16 samples at tt, those five among them, then ran through.
+- **Bench, timestep too small again.** With the bottom-plate hold switches on the sampling capacitors (off throughout this bench), mismatch sample 1 at tt stopped at 195.3 ns, on a strobe edge, with a timestep too small at `vrefp` (CI run of 3a3148c). The same run without the hold switches, or with a largest step of 1.5 or 1 ns, ran through. Fix: a largest step of 1 ns, which costs about a tenth more time a sample. The worst threshold error at tt is 14.8 mV over the 16 samples (CI run of 57dee94).
