@@ -12,8 +12,10 @@ crefn vrefn 0 50p
 vcm_source cm_source 0 0.6
 rcm cm_source vcm 20
 ccm vcm 0 50p
+* The bias source's 10 Mohm goes to vdd, as a mirror from the supply gives, so the pin gets
+* 10 uA or a little more.
 ibias_source 0 ibias 10u
-ribias ibias 0 10meg
+ribias ibias vdd 10meg
 * The bias line's own capacitance. Without it the hold-level transient of loops stopped at the
 * first p2e edge with a timestep too small at ibias (ss at 100 C with fast passives).
 cibias ibias 0 1p

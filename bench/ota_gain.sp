@@ -10,7 +10,7 @@ vcmsrc vcmsrc 0 0.6
 rcm vcmsrc vcm 20
 XCcm vcm 0 cap_cmim w=182.6u l=182.6u $ 50 pF at the pin
 ibsrc 0 ibias 10u
-rbias ibias 0 10meg
+rbias ibias vdd 10meg
 vlow lowrate 0 0
 vrst rst 0 0
 

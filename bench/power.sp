@@ -6,7 +6,9 @@ vdd vdd 0 {vdd}
 * TWO CIRCUITS
 * part 0 is the stage with the sequencer in cosimulation on a digital clock, part 1 the mapped
 * sequencer alone, with its clock pin driven at the same rate and the same reset, lowrate and
-* decisions; the clock's pin power is counted there. Apart, neither run carries the other's devices,
+* decisions; the clock's pin power is counted there. The output buffers of sequencer_rtl.inc draw
+* from vdd in part 0, so the charge on the stage's pins is counted there as well as by the pin
+* loads of part 1. Apart, neither run carries the other's devices,
 * and the logic as transistors has some 2,600 of them.
 * Three runs share this deck: the stage in both modes, then the logic at 20 MS/s, in this ngspice,
 * and the logic at 5 MS/s, the longest of the three, in a second ngspice beside it
@@ -61,7 +63,7 @@ tran 20p 462.5n 0 200p
 alter vlowrate dc = 0
 resume
 let delivered = -v(vdd)*i(vdd) - v(refp_source)*i(brefp_source) - v(refn_source)*i(brefn_source)
-+ - v(cm_source)*i(bcm_source) + v(ibias)*(10u - v(ibias)/10meg) - v(rst_source)*i(vrst)
++ - v(cm_source)*i(bcm_source) + v(ibias)*10u - v(rst_source)*i(vrst)
 + - v(lowrate_source)*i(vlowrate)
 meas tran analog5_w avg delivered from=12.5n to=212.5n
 meas tran mode5 avg v(mode) from=12.5n to=212.5n

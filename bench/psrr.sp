@@ -17,7 +17,7 @@ vcm_source cm_source 0 0.6
 rcm cm_source vcm 20
 ccm vcm 0 50p
 ibias_source 0 ibias 10u
-ribias ibias 0 10meg
+ribias ibias vdd 10meg
 
 * INPUT
 vinp inp_source 0 0.6

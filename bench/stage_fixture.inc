@@ -9,8 +9,10 @@ crefn vrefn 0 50p
 bcm_source cm_source 0 v=0.6*v(ramp)
 rcm cm_source vcm 20
 ccm vcm 0 50p
+* The bias source's 10 Mohm goes to vdd, as a mirror from the supply gives, so the pin gets
+* 10 uA or a little more.
 ibias_source 0 ibias 10u
-ribias ibias 0 10meg
+ribias ibias vdd 10meg
 
 * CONTROL PINS
 * The 320 MHz clock is digital, in sequencer_rtl.inc, the only block that it drives here.

@@ -23,7 +23,7 @@ bcm_source cm_source 0 v=0.6*v(ramp)
 rcm cm_source vcm 20
 ccm vcm 0 50p
 ibias_source 0 ibias 10u
-ribias ibias 0 10meg
+ribias ibias vdd 10meg
 
 * INPUT
 binp inp_source 0 v=0.6*v(ramp)

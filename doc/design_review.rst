@@ -412,6 +412,25 @@ DAC drive, no unknown through reset and mode changes), the hold's own charge on 
 most 16 uV, no crowbar between the references at the p2 fall, and the change free of ideal
 elements.
 
+Stage benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SB1
+     - Bridges drove the phase and DAC pins and the bias ran 0.5 % low, reading 0.0953 %FS at
+       ff_hot against 0.1006 with kit buffers.
+     - hid a miss
+     - Kit buffers drive the pins, and the bias resistor goes to vdd.
+     - ``stage20``, ``signoff/low_supply.toml``
+
 Changes since the review
 ------------------------
 

@@ -50,6 +50,12 @@ test residue-read-before-kick {the kick from 90 % of the p2e fall on is not read
     expr {[dict get $figures err_pct] < 1e-9}
 } -result 1
 
+test residue-read-after-ring {a p2e that rings below 98 % early in the hold is read at its fall} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 ring 1} {vin 0.2 vr 0.5 halves 5 vout 0.3 role 0 ring 1}}]
+    list [expr {[dict get $figures err_pct] < 1e-9}] [llength [residue::conversions [waveform::read \
+        [synthetic::residue [makeFile {} ring.txt] {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 ring 1}}] $residue::columns]]]
+} -result {1 1}
+
 # OFFSET AND SPREAD
 test residue-offset-spread {errors of +0.3 and +0.1 %FS are an offset of 0.2 and a spread of 0.1} -body {
     set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.097 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.301 role 0}}]
@@ -179,6 +185,15 @@ test residue-no-sample {a run whose p1e never falls gives no figure and names th
          {2e-9 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0}}
     residue::main $path
 } -returnCodes error -match glob -result {*no_sample.txt: no conversion was found*}
+
+test residue-short-p2e {a p2e fall with no high level a nanosecond before it gives no figure} -body {
+    set path [makeFile {} short_p2e.txt]
+    synthetic::write $path {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role) v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)} \
+        {{0 0.6 0.6 0.85 0.35 0.6 0.6 1.2 0 0 0 0 0 0 0 0 0 0} {1e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}
+         {2e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0} {2.2e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 1.2 0 0 0 0 0 0 0 0 0}
+         {2.4e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0} {4e-9 0.6 0.6 0.85 0.35 0.6 0.6 0 0 0 0 0 0 0 0 0 0 0}}
+    residue::main $path
+} -returnCodes error -match glob -result {*short_p2e.txt: p2e falls at * with no high level a nanosecond before*}
 
 test residue-command-exit {the command exits non-zero on a missing file} -body {
     set code [catch {exec tclsh [file join $here .. tools residue.tcl] [file join $here cases no_such_waveform.txt]} message]

@@ -4,9 +4,11 @@ source [file join [file dirname [file normalize [info script]]] synthetic.tcl]
 # leftover (or by a wrong value where it has none), the input moves to a wrong value at 22 ns,
 # p2e is high from 25 ns and falls from 45.2 to 45.4 ns, and the output ramps from the wrong
 # value to the residue by 40 ns, holds it until p2e is down to 97 % at 45.22 ns, is kicked by
-# 0.5 mV at 90 % and 1 mV in the middle of the fall, and leaves it at 46 ns. A reduction that reads at the wrong edge, or late in the p2e fall, reads a wrong
-# value. The output common mode is 0.6 V plus the conversion's common (0 where it has none),
-# plus common_slope in V/s times the time from 45.2 ns, from 40 to 46 ns.
+# 0.5 mV at 90 % and 1 mV in the middle of the fall, and leaves it at 46 ns. With ring set, p2e
+# dips to 1.15 V at 25.05 ns, as a driven p2e rings about its top. A reduction that reads at
+# the wrong edge, or late in the p2e fall, reads a wrong value. The output common mode is 0.6 V
+# plus the conversion's common (0 where it has none), plus common_slope in V/s times the time
+# from 45.2 ns, from 40 to 46 ns.
 proc synthetic::residue {path conversions} {
     set names {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role)
         v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)}
@@ -16,6 +18,7 @@ proc synthetic::residue {path conversions} {
         set leftover ""
         set common 0.0
         set common_slope 0.0
+        set ring 0
         dict with conversion {}
         set wrong_vin [expr {-$vin + 0.1}]
         set wrong_out [expr {$vout + 0.25}]
@@ -28,6 +31,8 @@ proc synthetic::residue {path conversions} {
             22.1 $wrong_vin $wrong_out 0 0 0 \
             24.9 $wrong_vin $wrong_out 0 0 0 \
             25.0 $wrong_vin $wrong_out 0 1.2 1 \
+            25.05 $wrong_vin $wrong_out 0 [expr {$ring ? 1.15 : 1.2}] 1 \
+            25.1 $wrong_vin $wrong_out 0 1.2 1 \
             40.0 $wrong_vin $vout 0 1.2 1 \
             45.2 $wrong_vin $vout 0 1.2 1 \
             45.22 $wrong_vin $vout 0 1.164 1 \

@@ -8,6 +8,30 @@ namespace eval residue {
     variable vcm 0.6
     # Span before each read over which the output common mode's slope is taken
     variable slope_span 1e-9
+    # Span before each p2e fall at which its high level is taken
+    variable plateau_span 1e-9
+}
+
+# READ POINT
+# The last crossing of 98 % of p2e's level a nanosecond before the given fall of p2e, on the way
+# down to it.
+proc residue::read_point {table fall} {
+    variable plateau_span
+    set plateau_time [expr {$fall - $plateau_span}]
+    if {$plateau_time < [lindex [dict get $table time] 0]} {
+        error "p2e falls at [format %.4g $fall] s, less than a nanosecond into the run"
+    }
+    set top [expr {0.98 * [waveform::value $table p2e $plateau_time]}]
+    set read {}
+    foreach crossing [waveform::crossings $table p2e $top fall] {
+        if {$crossing > $plateau_time && $crossing <= $fall} {
+            set read $crossing
+        }
+    }
+    if {$read eq ""} {
+        error "p2e falls at [format %.4g $fall] s with no high level a nanosecond before"
+    }
+    return $read
 }
 
 # CONVERSIONS
@@ -15,9 +39,10 @@ namespace eval residue {
 # of the references under the ladder's current is no error of the stage. The residue is read
 # where the next p2e fall begins (98 % of the logic level): the next stage's switch feeds its
 # gate edge through to the outputs from the first part of that edge on, and that kick is the
-# next stage's error. D is read at the same instant from the p-side halves on vrefp. The output
-# common mode is read there too, with its slope over the nanosecond before, because the next
-# stage samples it with the residue.
+# next stage's error. The 98 % are of p2e's own level a nanosecond before it passes the logic
+# level, because a driven p2e overshoots and rings about its top early in the hold. D is read at
+# the same instant from the p-side halves on vrefp. The output common mode is read there too,
+# with its slope over the nanosecond before, because the next stage samples it with the residue.
 proc residue::conversions {table} {
     variable roles
     variable vcm
@@ -25,20 +50,21 @@ proc residue::conversions {table} {
     set high [waveform::maximum $table p1e]
     set logic_level [expr {$high / 2.0}]
     set samples [waveform::crossings $table p1e $logic_level fall]
-    set reads [waveform::crossings $table p2e [expr {0.98 * $high}] fall]
+    set falls [waveform::crossings $table p2e $logic_level fall]
 
     set found {}
     foreach sample $samples {
-        set read {}
-        foreach time $reads {
+        set fall {}
+        foreach time $falls {
             if {$time > $sample} {
-                set read $time
+                set fall $time
                 break
             }
         }
-        if {$read eq ""} {
+        if {$fall eq ""} {
             break
         }
+        set read [read_point $table $fall]
         set vin [expr {[waveform::value $table vinp $sample] - [waveform::value $table vinn $sample]}]
         set vr [expr {[waveform::value $table vrefp $sample] - [waveform::value $table vrefn $sample]}]
         set halves 0

@@ -27,3 +27,7 @@ review before it is drawn.
 Best figure: 72.0 dB at ff_hot (version 0), 71.6 dB as the large-signal figure of `loops`. The
 residue rows that A0 serves miss there: `stage20` reads 0.094 %FS at ff_hot on the schematic and
 0.115 %FS with the core extracted, most of it the static error of this A0.
+
+The plan's gate coupling and two DC-coupled sizing changes were tried again against the
+full-scale residue at ff_hot, on benches that drive the stage's pins through kit buffers
+(`residue_ff_hot.md`). None was kept, and A0 at ff_hot is 71.7 dB (`ota_gain`) on this version.

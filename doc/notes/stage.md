@@ -1,9 +1,9 @@
 # Stage integration notes
 
 The stage joins `mdac`, `amp` and `subadc` in `spice/stage.spice`. The sequencer's outputs are
-ports of the stage, so the transient benches drive them from the RTL in d_cosim (or, in the power
-bench, from the mapped gate netlist as kit-cell transistors), and the PSRR bench holds them from
-sources.
+ports of the stage, so the transient benches drive them from the RTL in d_cosim through kit output
+buffers (or, in the power bench's logic run, from the mapped gate netlist as kit-cell
+transistors), and the PSRR bench holds them from sources.
 
 ## Failures met
 
@@ -13,6 +13,15 @@ sources.
   size in the opposite direction (full-scale conversions read 0.04 %FS where the settled output
   was 0.16 %FS short). The residue is now read where the p2e fall begins (90 % of the logic
   level), and a tcltest case holds a kick in the middle of the edge.
+- **Ideal drivers on the stage's pins.** The stage benches drove the phase and DAC pins straight
+  from the bridges with 80 ps edges, and the 10 Mohm beside the ibias source went to ground, which
+  ran the bias 0.5 % low. Kit buffers (`sg13g2_buf_2`) now drive every phase and DAC pin, an
+  `sg13g2_inv_1` loads each comparator output, and the 10 Mohm goes to vdd. The full-scale residue
+  at ff_hot on the drawn core went from 0.0953 to 0.1006 %FS, over the limit.
+- **Read during a ringing p2e.** The buffered p2e overshoots and rings about its top early in the
+  hold, and p1e reaches 1.356 V at ff_hot, so 98 % of the largest p1e lay above p2e's own level
+  and the reduction took crossings of the ringing for reads (44 %FS at ff_hot). The 98 % are now
+  of p2e's level 1 ns before it passes the logic level, and a tcltest case rings p2e.
 - **Shorted ports in the gate netlist.** Yosys merged registers with equal inputs, so `p2` and
   `dacn[7]` (and the constant-zero `dacp[7]` and `dacn[0]`) came out as one net, which a SPICE
   subcircuit can't express. `insbuf` now puts a buffer between such ports.

@@ -142,6 +142,8 @@ Beyond the rows:
   fast passives at 5 MS/s (see above). No row judges it.
 - `amp_step` gave 0.190 %FS at ff_hot with slow passives and 0.113 %FS at ff_hot on 1.08 V. It has
   no row of its own. `residue_20` (0.1 %FS) is judged on `stage20`, which the study does not run.
+  At ff_hot on 1.08 V `signoff/low_supply.toml` runs `stage20` in CI, with the residue rows of the
+  locked configuration.
 
 ## Not run
 
