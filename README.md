@@ -51,43 +51,46 @@ The ports, the timing of the phases and the two modes are given in `doc/datashee
 
 The datasheet, `doc/datasheet.md`, gives every row with its limit and its worst figure at each
 corner, the netlist it was simulated on, the model's parameters and the main curves. Its figures
-come from `.ci/run` on a clean clone of commit 57dee94 (1664 s and 186.6 CPU-minutes on 8 cores),
-named CI below. That holds CI's aim of 30 minutes and 200 CPU-minutes with 8 % and 7 % to spare,
-less than before, because `thresholds` now takes steps of at most 1 ns and the same design has run
-up to 30 % faster or slower from one run to another (`doc/records/ci_time.md`). Every figure of the
-stage is simulated on the drawn amplifier core, from Magic's extraction with the parallel fingers
-joined (`make merged`).
+come from `.ci/run` on a clean clone of commit dd3eb12 (727 s and 80.6 CPU-minutes on 8 cores),
+named CI below, inside CI's aim of 30 minutes and 200 CPU-minutes. Clean-clone runs of nearly the
+same design have taken from 727 to 1956 s on different machines (`doc/records/ci_time.md`). Every
+figure of the stage is simulated on the drawn amplifier core, from Magic's extraction with the
+parallel fingers joined (`make merged`).
 
-Met at every corner (CI): `function` and `residue_20` (0.095 %FS at ff_hot, every conversion from
-the first after reset judged), `residue_5` (0.045 %FS at ff_hot), the three phase margins
-(59.4 deg at worst, cm2 at ss_hot and 5 MS/s), `startup` (1.92 us), `psrr` over 16 mismatch samples
-a corner (55.3 dB), `thresholds` over 16 samples (14.8 mV), power at tt (2.38 mW at 20 MS/s and
-1.06 mW at 5 MS/s, the logic included), the model's residue (0.084 %FS at ff_hot) and its
-agreement with the transistors (0.0116 %FS at worst against 0.02), the model's SNDR (64.0 dB at
-worst, a stretch row), the logic testbench (0 failures), the sequencer's routed timing (setup slack
-0.149 ns, hold 0.062 ns, no routing or DRC violation) and the coupling of every switching net of
-`ota` onto the two top plates (equal to 0.01 aF against the 2 aF of the design's own row).
+Met at every corner (CI): `residue_5` (0.046 %FS at ff_hot), the three phase margins (59.8 deg at
+worst, cm2 at ss_hot and 5 MS/s), `startup` (1.91 us), `psrr` over 16 mismatch samples a corner
+(55.1 dB), `thresholds` over 16 samples (14.8 mV), power at tt (2.41 mW at 20 MS/s and 1.07 mW at
+5 MS/s, the logic included), the model's residue (0.089 %FS at ff_hot) and its agreement with the
+transistors (0.0126 %FS at worst against 0.02), the model's SNDR (63.9 dB at worst, a stretch
+row), the logic testbench (0 failures), the sequencer's routed timing (setup slack 0.149 ns, hold
+0.062 ns, no routing or DRC violation) and the coupling of every switching net of `ota` onto the
+two top plates (equal to 0.01 aF against the 2 aF of the design's own row).
 
 Missed, each in `signoff/pending` with its reason and attempts:
 
-- `noise` at ff_hot: 561.9 uV against 550 (541.2 at ss_hot, 529.9 at tt).
-- The output common mode at the reads, rows of the design's own: up to 29.7 mV from vcm at
-  ff_hot (10 mV asked) and moving by up to 0.90 mV/ns (0.2 asked), `doc/attempts/cm_read.md`.
-- A0 of the extracted `ota` in `signoff/core.toml`: 78.5 dB at ss_hot and 72.1 dB at ff_hot
-  against the static budget's 81.7 dB, and the headroom row `ota_margin` (-35 mV at ff_hot, the
+- `function` and `residue_20` at ff_hot: 0.1006 %FS on the full-scale steps, every conversion
+  from the first after reset judged, and 0.1142 %FS at ff on 1.08 V and 100 C
+  (`signoff/low_supply.toml`). The stage benches drive the phase and DAC pins through kit buffers.
+  Most of the error is the static error of A0, and five attempts at it are recorded in
+  `doc/attempts/residue_ff_hot.md`.
+- `noise` at ff_hot: 560.0 uV against 550 (541.6 at ss_hot, 529.7 at tt).
+- The output common mode at the reads, rows of the design's own: up to 28.7 mV from vcm at
+  ff_hot (10 mV asked) and moving by up to 0.91 mV/ns (0.2 asked), `doc/attempts/cm_read.md`.
+- A0 of the extracted `ota` in `signoff/core.toml`: 78.5 dB at ss_hot and 71.7 dB at ff_hot
+  against the static budget's 81.7 dB, and the headroom row `ota_margin` (-38 mV at ff_hot, the
   first-stage NMOS stack under `vref1`).
-- At ss_hot with fast passives (`signoff/crossed.toml`): the output common-mode margin is 45.7
-  and 43.5 degrees at 20 and 5 MS/s, and the common-mode return ratios start at 8.9 and 9.6 dB at
+- At ss_hot with fast passives (`signoff/crossed.toml`): the output common-mode margin is 46.4
+  and 44.1 degrees at 20 and 5 MS/s, and the common-mode return ratios start at 9.1 and 9.7 dB at
   5 MS/s.
 
 The core (`signoff/core.toml`, CI) is DRC clean and LVS matched for its three cells. Of the
 planted faults, the cmfb1 finger swap is caught by LVS, `rst` routed beside one input by
 `coupling_top_plates` (20.8 aF), the cascode shift by `ota_a0_typ`, the sequencer's early `p2` and
 its late `hold` by `logic_bench`, and a starved second stage by `model_residue_typ` (the model's
-error at tt rises from 0.023 to 0.472 %FS).
+error at tt rises from 0.023 to 0.499 %FS).
 
-Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on this version)
-the stage's error reaches 2.8 %FS, nearly all of it the amplifier's random offset, and about that
+Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on commit 2916948,
+whose benches drove the stage's pins from ideal bridges) the stage's error reaches 2.8 %FS, nearly all of it the amplifier's random offset, and about that
 offset 0.132 %FS in the worst of two samples that miss 0.1 %FS. The output common mode at the reads
 reaches 63 mV from vcm there. The crossed corners of passives against transistors are in
 `doc/records/crossed.md` and `signoff/crossed.toml`. The stage benches run at reltol 1e-3, which
@@ -142,7 +145,8 @@ and holds each figure to the specification's limits, which are locked in
 `signoff run signoff/core.toml` checks the drawn cells (DRC in the kit's deck, LVS, extraction), a
 short bench on each cell alone, the headroom of every signal-path device of `ota` and the coupling
 of its switching nets onto both halves of each pair. `signoff run signoff/crossed.toml` holds the
-loops at crossings of passives against transistors. Each configuration also plants its faults from
+loops at crossings of passives against transistors, and `signoff run signoff/low_supply.toml` the
+stage's residue rows at ff on 1.08 V and 100 C. Each configuration also plants its faults from
 `tests/faults/`. The last line of
 each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, `signoff/pending`.
