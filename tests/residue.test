@@ -56,6 +56,11 @@ test residue-read-after-ring {a p2e that rings below 98 % early in the hold is r
         [synthetic::residue [makeFile {} ring.txt] {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 ring 1}}] $residue::columns]]]
 } -result {1 1}
 
+test residue-read-after-overshoot {a p1e that overshoots above the level of p2e leaves the read where it was} -body {
+    set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.1 role 0 overshoot 1} {vin 0.2 vr 0.5 halves 5 vout 0.3 role 0}}]
+    expr {[dict get $figures err_pct] < 1e-9}
+} -result 1
+
 # OFFSET AND SPREAD
 test residue-offset-spread {errors of +0.3 and +0.1 %FS are an offset of 0.2 and a spread of 0.1} -body {
     set figures [figures_of {{vin 0.1 vr 0.5 halves 5 vout -0.097 role 0} {vin 0.2 vr 0.5 halves 5 vout 0.301 role 0}}]

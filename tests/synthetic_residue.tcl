@@ -5,10 +5,11 @@ source [file join [file dirname [file normalize [info script]]] synthetic.tcl]
 # p2e is high from 25 ns and falls from 45.2 to 45.4 ns, and the output ramps from the wrong
 # value to the residue by 40 ns, holds it until p2e is down to 97 % at 45.22 ns, is kicked by
 # 0.5 mV at 90 % and 1 mV in the middle of the fall, and leaves it at 46 ns. With ring set, p2e
-# dips to 1.15 V at 25.05 ns, as a driven p2e rings about its top. A reduction that reads at
-# the wrong edge, or late in the p2e fall, reads a wrong value. The output common mode is 0.6 V
-# plus the conversion's common (0 where it has none), plus common_slope in V/s times the time
-# from 45.2 ns, from 40 to 46 ns.
+# dips to 1.15 V at 25.05 ns, as a driven p2e rings about its top, and with overshoot set p1e
+# peaks at 1.3 V at 10 ns, above the level of p2e. A reduction that reads at the wrong edge, or
+# late in the p2e fall, reads a wrong value. The output common mode is 0.6 V plus the
+# conversion's common (0 where it has none), plus common_slope in V/s times the time from
+# 45.2 ns, from 40 to 46 ns.
 proc synthetic::residue {path conversions} {
     set names {time v(vinp) v(vinn) v(vrefp) v(vrefn) v(vop) v(von) v(p1e) v(p2e) v(role)
         v(dacp0) v(dacp1) v(dacp2) v(dacp3) v(dacp4) v(dacp5) v(dacp6) v(dacp7)}
@@ -19,12 +20,14 @@ proc synthetic::residue {path conversions} {
         set common 0.0
         set common_slope 0.0
         set ring 0
+        set overshoot 0
         dict with conversion {}
         set wrong_vin [expr {-$vin + 0.1}]
         set wrong_out [expr {$vout + 0.25}]
         set start_out [expr {$leftover eq "" ? $wrong_out : $leftover}]
         foreach {time_ns input output p1e p2e bits} [list \
             0.0  $vin $start_out 1.2 0 0 \
+            10.0 $vin $start_out [expr {$overshoot ? 1.3 : 1.2}] 0 0 \
             20.2 $vin $start_out 1.2 0 0 \
             20.4 $vin $start_out 0 0 0 \
             22.0 $vin $wrong_out 0 0 0 \
