@@ -239,7 +239,7 @@ the repository; the table names the project's run that covers each finding now.
        cmfb1 controls 12 of the 32 first-stage load fingers, and cmfb2 has 83 mV of range left.
      - risks function and the residue rows at ff_hot for an input common mode that is not 0.6 V
      - Not fixed in this version. The input common mode is specified as 0.6 V and the benches
-       drive exactly that; the README gives +-25 mV as the tolerance that was run. The
+       drive exactly that; the datasheet names the offsets that were run (SB2). The
        fix is wider common-mode loops and Vds margin for the tail at ff_hot, which the
        first-stage headroom work below needs too.
      - listed in ``signoff/pending`` (``input_cm``)
@@ -430,6 +430,12 @@ Stage benches
      - hid a miss
      - Kit buffers drive the pins, and the bias resistor goes to vdd.
      - ``stage20``, ``signoff/low_supply.toml``
+   * - SB2
+     - The datasheet allowed an input common mode 25 mV off; at 0.575 V, ff_hot, the residue read
+       0.141 %FS, the output common mode 67 mV off.
+     - overstated a limit
+     - The datasheet asks 0.6 V.
+     - ``stage20``, inputs moved, outside CI
 
 Changes since the review
 ------------------------

@@ -59,12 +59,15 @@ parallel fingers joined (`make merged`).
 
 Met at every corner (CI): `residue_5` (0.046 %FS at ff_hot), the three phase margins (59.8 deg at
 worst, cm2 at ss_hot and 5 MS/s), `startup` (1.91 us), `psrr` over 16 mismatch samples a corner
-(55.1 dB), `thresholds` over 16 samples (14.8 mV), power at tt (2.41 mW at 20 MS/s and 1.07 mW at
-5 MS/s, the logic included), the model's residue (0.089 %FS at ff_hot) and its agreement with the
-transistors (0.0126 %FS at worst against 0.02), the model's SNDR (63.9 dB at worst, a stretch
-row), the logic testbench (0 failures), the sequencer's routed timing (setup slack 0.149 ns, hold
+(55.1 dB), the model's residue (0.089 %FS at ff_hot) and its agreement with the transistors
+(0.0126 %FS at worst against 0.02), the model's SNDR (63.9 dB at worst, a stretch row), the logic
+testbench (0 failures), the sequencer's routed timing (setup slack 0.149 ns, hold
 0.062 ns, no routing or DRC violation) and the coupling of every switching net of `ota` onto the
 two top plates (equal to 0.01 aF against the 2 aF of the design's own row).
+
+Met at tt (CI): `thresholds` over 16 samples at tt (14.8 mV); the other corners were not run with
+mismatch. The specification gives power at tt, where it is met (2.41 mW at 20 MS/s and 1.07 mW at
+5 MS/s, the logic included).
 
 Missed, each in `signoff/pending` with its reason and attempts:
 

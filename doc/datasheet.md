@@ -12,8 +12,9 @@ from one 1.08 to 1.32 V supply over -20 to 100 C.
 | Port | Direction | Level | Note |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for analog and logic |
-| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | run at 0.6 V; +25 mV passed at ff_hot, +-50 mV did not (design review RV1) |
-| `vrefp`, `vrefn`, `vcm` | in | 0.85, 0.35, 0.6 V | |
+| `vinp`, `vinn` | in | 0.6 V common mode, 1 Vpp differential | The input common mode must be 0.6 V. +25 mV passed at ff_hot. 25 mV below 0.6 V fails the residue limit at ff_hot, and 50 mV either way pulls the output common mode more than 100 mV from 0.6 V at the reads (design review RV1 and SB2). |
+| `vrefp`, `vrefn` | in | 0.85, 0.35 V | The ladder draws about 31 uA from vrefp to vrefn. The residue is referred to vrefp - vrefn at the pins, and the figures hold with each pin driven through 20 ohm with 50 pF. |
+| `vcm` | in | 0.6 V | |
 | `ibias` | in | 10 uA into the pin | |
 | `clk` | in | 320 MHz at 20 MS/s | 16 slots a conversion, 64 at 5 MS/s |
 | `rst_n` | in | low holds the reset state | asynchronous assert, synchronous release |
@@ -191,7 +192,7 @@ Miller capacitors are a matched pair.
 
 - At ff_hot the large-signal A0 is 71.7 dB against the 81.7 dB of the static budget, and the
   full-scale residue misses 0.1 %FS there (0.1006 %FS). At ff_hot on 1.08 V the full-scale residue
-  misses 0.1 %FS as well (0.1142 %FS, `signoff/low_supply.toml`, CI of dd3eb12), for the same A0.
+  misses 0.1 %FS (A0): 0.1142 %FS (`signoff/low_supply.toml`, CI of dd3eb12).
 - The hold-phase output noise reaches 560.0 uV at ff_hot against 550 uV.
 - The output common mode at the reads is up to 28.7 mV from 0.6 V at ff_hot and 19.3 mV at
   ss_cold at 5 MS/s, and still moves by up to 0.91 mV/ns, so the next stage samples a common mode
@@ -202,8 +203,9 @@ Miller capacitors are a matched pair.
   about that offset the error reaches 0.132 %FS in the worst sample. The output common mode at the
   reads reaches 63 mV from 0.6 V there (`records/mismatch.md`, on benches that drove the stage's
   pins from ideal bridges).
-- The input common mode must stay within 25 mV of 0.6 V. At 50 mV away the output common mode
-  collapses at ff_hot (design review RV1).
+- The input common mode must be 0.6 V. +25 mV passed at ff_hot. 25 mV below 0.6 V fails the
+  residue limit at ff_hot, and 50 mV either way pulls the output common mode more than 100 mV from
+  0.6 V at the reads (design review RV1 and SB2).
 - At ss_hot with fast passives the output common-mode loop keeps 44.1 degrees of margin at 5 MS/s
   (`signoff/crossed.toml`).
 

@@ -164,7 +164,7 @@ On the drawn core Cc = 1.5 pF gave 478, 493 and 507 uV at tt, ss_hot and ff_hot,
 ## Open problems
 
 - **A0 at the hot corners.** The large-signal A0 is 82.5 dB at tt but 76.8 dB at ss_hot and 71.6 dB at ff_hot (`loops`, 20 MS/s, schematic), against the 81.7 dB of the static budget. At ff_hot `vref1` falls to 0.49 V and the tail, the pair and the NMOS cascode all sit at the edge of triode. Three attempts are recorded in `doc/attempts/a0.md`. A gain-boosted (regulated) first-stage NMOS cascode would lift the first stage by more than 20 dB without more headroom, but it is a change of the architecture and needs its own review.
-- **Input common mode.** An input common mode 50 mV away from 0.6 V collapses the output common mode at ff_hot (RV1 in `doc/design_review.rst`). The tail needs Vds margin there and cmfb1 and cmfb2 more range.
+- **Input common mode.** At ff_hot an input common mode 25 mV below 0.6 V fails the residue, and 50 mV either way pulls the output common mode more than 100 mV from 0.6 V at the reads (RV1 and SB2 in `doc/design_review.rst`, row `input_cm` of `signoff/pending`). The tail needs Vds margin there and cmfb1 and cmfb2 more range.
 - **Output common mode at the reads.** With the bottom plates held in reset and in the gaps (RV2, RD3), the first conversion after reset is as good as any other, but the output common mode at the reads is still up to 30 mV from vcm at ff_hot. The first-stage reset's charge at each p2 rise, the slow output loop at 5 MS/s and the tail in triode at ff_hot cause it (`doc/attempts/cm_read.md`).
 - **Nulling sink.** XMNz is out of saturation at every corner (RV5). A cascode finger on vcn was tried and taken out, since vzp sits near 0.1 V; the sink needs a higher `vref1`.
 - **Offset at ss_cold.** The first-stage outputs sit 8 mV below `vref1` at ss_cold in both modes.

@@ -143,7 +143,8 @@ Beyond the rows:
 - `amp_step` gave 0.190 %FS at ff_hot with slow passives and 0.113 %FS at ff_hot on 1.08 V. It has
   no row of its own. `residue_20` (0.1 %FS) is judged on `stage20`, which the study does not run.
   At ff_hot on 1.08 V `signoff/low_supply.toml` runs `stage20` in CI, with the residue rows of the
-  locked configuration.
+  locked configuration, and the full-scale residue misses 0.1 %FS there (A0): 0.1142 %FS in the
+  clean-clone CI run of dd3eb12.
 
 ## Not run
 
