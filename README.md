@@ -59,11 +59,11 @@ parallel fingers joined (`make merged`).
 
 Met at every corner (CI): `residue_5` (0.046 %FS at ff_hot), the three phase margins (59.8 deg at
 worst, cm2 at ss_hot and 5 MS/s), `startup` (1.91 us), `psrr` over 16 mismatch samples a corner
-(55.1 dB), the model's residue (0.089 %FS at ff_hot) and its agreement with the transistors
-(0.0126 %FS at worst against 0.02), the model's SNDR (63.9 dB at worst, a stretch row), the logic
-testbench (0 failures), the sequencer's routed timing (setup slack 0.149 ns, hold
-0.062 ns, no routing or DRC violation) and the coupling of every switching net of `ota` onto the
-two top plates (equal to 0.01 aF against the 2 aF of the design's own row).
+(55.1 dB), the model's residue (0.089 %FS at ff_hot) and its agreement with the transistors (0.0126
+%FS at worst against 0.02), the model's SNDR (63.9 dB at worst, a stretch row), the logic testbench
+(0 failures), the sequencer's routed timing (setup slack 0.149 ns, hold 0.062 ns, no routing or DRC
+violation) and the coupling of every switching net of `ota` onto the two top plates (equal to 0.01
+aF against the 2 aF of the design's own row).
 
 Met at tt (CI): `thresholds` over 16 samples at tt (14.8 mV); the other corners were not run with
 mismatch. The specification gives power at tt, where it is met (2.41 mW at 20 MS/s and 1.07 mW at
@@ -93,12 +93,12 @@ its late `hold` by `logic_bench`, and a starved second stage by `model_residue_t
 error at tt rises from 0.023 to 0.499 %FS).
 
 Over 16 mismatch samples at tt (`make mismatch`, `doc/records/mismatch.md`, run on commit 2916948,
-whose benches drove the stage's pins from ideal bridges) the stage's error reaches 2.8 %FS, nearly all of it the amplifier's random offset, and about that
-offset 0.132 %FS in the worst of two samples that miss 0.1 %FS. The output common mode at the reads
-reaches 63 mV from vcm there. The crossed corners of passives against transistors are in
-`doc/records/crossed.md` and `signoff/crossed.toml`. The stage benches run at reltol 1e-3, which
-moved no settling figure by more than 0.0003 %FS against 1e-4 on the version before
-(`make tolerance`, `doc/records/tolerance.md`).
+whose benches drove the stage's pins from ideal bridges) the stage's error reaches 2.8 %FS, nearly
+all of it the amplifier's random offset, and about that offset 0.132 %FS in the worst of two samples
+that miss 0.1 %FS. The output common mode at the reads reaches 63 mV from vcm there. The crossed
+corners of passives against transistors are in `doc/records/crossed.md` and `signoff/crossed.toml`.
+The stage benches run at reltol 1e-3, which moved no settling figure by more than 0.0003 %FS against
+1e-4 on the version before (`make tolerance`, `doc/records/tolerance.md`).
 
 The power bench simulates the gate netlist of `make gates`, and the flow places and routes that
 same netlist. `doc/notes/flow.md` lists the cells that the flow adds or resizes, which the power

@@ -190,8 +190,9 @@ Miller capacitors are a matched pair.
 
 ## Known limits
 
-- At ff_hot the large-signal A0 is 71.7 dB against the 81.7 dB of the static budget, and the
-  full-scale residue misses 0.1 %FS there (0.1006 %FS). At ff_hot on 1.08 V the full-scale residue
+- At ff_hot the amplifier's A0 is 71.7 dB at 1 kHz (`ota_a0`) and 71.2 dB large-signal (the
+  model's parameters) against the 81.7 dB of the static budget, and the full-scale residue misses
+  0.1 %FS there (0.1006 %FS). At ff_hot on 1.08 V the full-scale residue
   misses 0.1 %FS (A0): 0.1142 %FS (`signoff/low_supply.toml`, CI of dd3eb12).
 - The hold-phase output noise reaches 560.0 uV at ff_hot against 550 uV.
 - The output common mode at the reads is up to 28.7 mV from 0.6 V at ff_hot and 19.3 mV at

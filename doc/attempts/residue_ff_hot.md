@@ -3,7 +3,7 @@
 With the phase and DAC pins of the stage driven by kit buffers (`sg13g2_buf_2`) and ibias fed
 with its 10 Mohm to vdd, `stage20` reads 0.1006 %FS at ff_hot and 0.1142 %FS at ff on 1.08 V and
 100 C on the drawn core, both on the full-scale steps, against the 0.1 %FS of `function` and
-`residue_20`. About 0.084 %FS of it is the static error of A0 (71.7 dB large-signal at ff_hot),
+`residue_20`. About 0.084 %FS of it is the static error of A0 (71.7 dB at 1 kHz at ff_hot, `ota_a0`),
 because the first-stage NMOS stack sits under `vref1` = 0.48 V there (design review RD5, `a0.md`).
 Every change below was left out, since each moved a listed miss by more than a tenth or broke a
 row that holds, most of all the output common mode at the reads (`cm_read.md`).

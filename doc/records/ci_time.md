@@ -84,9 +84,9 @@ Each row's largest move at any corner or sample, the CI run of 80458ca against t
 | `pm_dm` | ss_cold, 20 MS/s | 75.51 deg | 75.45 deg | -0.06 |
 | `pm_cm1` | ss_cold, 5 MS/s | 96.78 deg | 96.75 deg | -0.03 |
 | `pm_cm2` | ff_hot, 5 MS/s | 60.19 deg | 60.17 deg | -0.02 |
-| `startup` | ss_cold, 5 MS/s | 1.940 us | 1.936 us | -0.004 | 1.2 |
-| `psrr` | ff_cold, sample 11 | 87.29 dB | 87.25 dB | -0.04 | 7.0 |
-| `thresholds` | tt, sample 5 | 11.13 mV | 11.72 mV | +0.59 | 17.0 |
+| `startup` | ss_cold, 5 MS/s | 1.940 us | 1.936 us | -0.004 |
+| `psrr` | ff_cold, sample 11 | 87.29 dB | 87.25 dB | -0.04 |
+| `thresholds` | tt, sample 5 | 11.13 mV | 11.72 mV | +0.59 |
 | `power_20` | tt | 2.3307 mW | 2.3310 mW | +0.0003 |
 | `model_residue` | ff_hot | 0.10811 %FS | 0.10822 %FS | +0.0001 |
 | `model_agreement` | ff_hot | 0.00385 %FS | 0.00366 %FS | -0.0002 |
